@@ -1,0 +1,39 @@
+# Cedrim build and checks
+
+PYTHON ?= python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export SPICE_USERINIT_DIR := $(CURDIR)/sim
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+FIN ?= 17e9
+
+.PHONY: all deps sim test check signoff clean
+
+all: check
+
+# Python packages of the scripts and tests
+$(VENV)/ready: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+deps: $(VENV)/ready
+
+# Whole circuit at one corner and tone
+sim: deps
+	signoff sim signoff/cedrim.toml tran --corner $(CORNER) --at fin=$(FIN) --samples 0
+
+test: deps
+	$(VENV)/bin/python -m pytest -q tests
+
+signoff: deps
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test signoff
+
+clean:
+	rm -rf build

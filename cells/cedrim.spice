@@ -1,0 +1,25 @@
+* Cedrim frequency doubler
+
+.subckt cedrim vcc gnd rfin outp outn
+
+* Bias
+xref vcc gnd ibal ilim isq ibuf cedrim_ref
+
+* Input balun
+xbal vcc gnd rfin bal_p bal_n bal_load ibal cedrim_bal
+xcoil_bal bal_load vcc coil l=550p fq=21g
+
+* Limiter
+xlim vcc gnd bal_p bal_n lim_p lim_n lim_loadp lim_loadn ilim cedrim_lim
+xcoil_limp lim_loadp vcc coil l=700p fq=17g
+xcoil_limn lim_loadn vcc coil l=700p fq=17g
+
+* Squarer, centre-tapped load coil
+xsq vcc gnd lim_p lim_n sq_p sq_n sq_loadp sq_loadn isq cedrim_sq
+xcoil_sq sq_loadp vcc sq_loadn coil_ct l=80p fq=34g k=0.6
+
+* Output buffer
+xbuf vcc gnd sq_p sq_n outp outn buf_loadp buf_loadn ibuf cedrim_buf
+xcoil_buf buf_loadp vcc buf_loadn coil_ct l=162p fq=34g k=0.6
+
+.ends cedrim

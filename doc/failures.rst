@@ -1,0 +1,97 @@
+Design failures
+===============
+
+Each failure met while Cedrim was designed, with its cause and fix. Figures are from schematic simulations at the corner named.
+
+Reference
+---------
+
+First core bias
+   PTAT drops above the 8-unit core device left its Vce between 0.67 and 1.59 V over the corners. The cascode gates now sit one Vbe below the mirror gate, and the collector drop is 0.27 V, which gives 0.90 to 1.40 V.
+
+Start-up stall at fast_cold
+   With a 10 us ramp, a start-up that sensed the core's Vbe settled with the core at about 10 nA a branch and then failed with "timestep too small". The start-up now senses a 1/200 copy of a core branch through a 1:32 NMOS mirror and lets go only above a few uA.
+
+Start-up pull point
+   The level-shift diode blocks a pull on the mirror gate, so the start-up pulls the cascode gates through 10 kohm.
+
+Balun
+-----
+
+First cut at 50 ohm
+   A 50 ohm termination gave 160 to 175 mV and 25 to 38 degrees of phase error, because the follower passes at most 0.95 of its input. The termination is now 72 ohm of rppd, with a 6 pF return, a 38 fF lead across the CE degeneration and a 550 pH coil. rsil was dropped there because its spread took the return loss under 10 dB at slow_hot.
+
+Second harmonic of the lead capacitor
+   75 fF across the CE degeneration raised the differential h2 to -46.8 dBc. It is 38 fF now, with the CE at 4.2 mA.
+
+Headroom over the corners
+   PTAT drops in the bias chain moved the cascode base by 0.45 V, so the CE reached 1.66 to 1.87 V at fast_cold and the follower tail fell to 0.36 V at slow_hot. The chain top is one Vbe below vcc and the CE has a bypassed 0.2 V drop under its emitter.
+
+Limiter and squarer
+-------------------
+
+Master and helper over 1.6 V
+   The limiter's master sat at 1.62 V because the helper puts the pin two Vbe up, and the helper hung from vcc at 2.4 V. The master has 0.5 V of rppd in its collector, the helper a diode and 1.5 kohm, and the cascode bias sink became a vcc divider.
+
+Squarer output common mode
+   The squarer's 2f common mode was only 8.7 dB below its differential output, because the limiter's large tail put 50 mV of 2f common mode on its output. Both tails were cut to about a fifth of their capacitance with high-density devices, and the squarer load became a centre-tapped coil.
+
+Low squarer gain
+   The squarer gave 71 mV of 2f. Its lower-pair degeneration went from 0.2 to 0.14 V and the coil's differential inductance was raised.
+
+Weak LO port
+   The quad's 50 fF input halved the CR network, which left about 200 mV on the LO port. The limiter swing was raised to about 720 mV with a 20 ohm load and a 700 pH coil.
+
+rsil load against temperature
+   A 55 ohm rsil load in the limiter took its cascodes out of their Vce range at slow_hot, because the swing grows 1.88 times from -20 to 85 C. The load is 20 ohm and the coil sets the band impedance.
+
+Quad bias return
+   The quad base divider returned to gnd let the lower pair reach 1.64 V at fast_cold. It returns to the lower pair's tail node, so the quad base follows the PTAT stack.
+
+Limiter tail with unbalanced drive
+   The limiter tail fell to 0.39 V at slow_hot with an unbalanced input. The pair's emitter level was raised by 0.04 V.
+
+Buffer
+------
+
+Low gain
+   The first cut, with 24 ohm of degeneration and a 30 ohm load, gave about 215 mV. The pair is Nx=6 with 2 ohm between separate tails, on a 20 ohm load.
+
+Master and pair headroom
+   The mirror master sat at two Vbe, 1.61 V at tt, and is now under a 2 kohm drop. The helper's current ran through the cascode base resistor and left the pair at 0.65 V at slow_hot, so the helper is fed from vcc through its own Vbe.
+
+Negative common-mode input resistance
+   For common mode each pair device is a follower on its tail's capacitance, which gave a common-mode mu of -1.08 from 60 to 200 GHz. 15 ohm in each base and 20 ohm in each tail collector keep it positive, at a cost of 0.6 dB at 42 GHz.
+
+Differential mu near 80 GHz
+   The output looked like a lossless capacitor while gain was still high, and mu fell to 0.98. 5 ohm in series with each cascode collector and 600 ohm across each coil fix it.
+
+Bias loop ringing
+   The bias loop overshot by 47 percent at fast_cold. 150 fF on the bias pin brings it to 11 percent.
+
+Whole circuit
+-------------
+
+Unloaded load copy
+   The copy of the limiter that loads the output had no load of its own, so its cascodes exceeded 1.6 V in every step of the run. It now drives its own squarer, as the next doubler's limiter does.
+
+Buffer common mode with two coils
+   With a separate coil on each buffer load the common-mode load was larger than the differential one, which is shunted by the 100 ohm load. Output common mode was 18.1 dB below each side's signal and the phase error 13.3 degrees at tt 21 GHz. A centre-tapped coil (162 pH a half, k = 0.6) gives 28.0 dB and 3.8 degrees there.
+
+Limiter input current at 2f (open)
+   Each limiter pair device draws a 2f common-mode current through its base-emitter capacitance, because the pair's emitters follow the larger base. The balun's CE output is about 100 ohm and its follower output far less, so that current appears as about -21 dBc of differential 2f at the limiter input, against -58 dBc with the limiter's input isolated from the balun. The limiter keeps the resulting duty-cycle error and the squarer turns it into f and 3f, which sets hd3 at 13 GHz (19.8 to 22.3 dBc) and hd1 at fast_cold. The fix is open and listed in signoff/pending.
+
+Testbenches
+-----------
+
+Trigonometry in degrees
+   ``set units=degrees`` made ``cos`` and ``sin`` take degrees in two block benches and broke their DFTs. It was removed.
+
+DFT end samples
+   A window holding both end samples leaked the output's DC level into the tone and showed up to 0.2 dB of imbalance that was not there. The mean is now removed first.
+
+Common-mode mu overwritten
+   In the stability bench a later ``let`` overwrote the common-mode S12 and S22 with the differential ones, which made common-mode mu about 4 percent too good. Each run keeps its own names, and a cross-coupled test network was used to show it.
+
+Window start
+   ngspice saves its first point a little after the start time of ``tran``, so the FFT window of the last nanosecond was not covered and the post script refused the run. The tran bench keeps data from 3.99 ns.

@@ -1,0 +1,105 @@
+"""Run folder reader"""
+
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+WARNING = re.compile(r"Time:\s*(\S+)\s.*has exceeded (V\w+_max)")
+
+
+class RunError(Exception):
+    """The run folder lacks what a figure needs."""
+
+
+def run_folder(given=None):
+    folder = Path(given or os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        raise RunError(f"no run folder: {str(folder) or 'SIGNOFF_DIR is not set'}")
+    return folder
+
+
+def parameter(name, given=None):
+    text = given if given is not None else os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        raise RunError(f"{name} is not given (SIGNOFF_{name.upper()} or a command-line value)")
+    try:
+        value = float(text)
+    except ValueError:
+        raise RunError(f"{name} = {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise RunError(f"{name} = {text!r} is not finite")
+    return value
+
+
+def read_vectors(path, needed=(), prefixes=()):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
+    if len(lines) < 3:
+        raise RunError(f"{path} holds {len(lines)} lines, too few for a waveform")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(names):
+            raise RunError(f"{path}:{number}: {len(words)} values under {len(names)} names")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise RunError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise RunError(f"{path} holds a value that is not finite")
+    vectors = {name.lower(): table[:, column] for column, name in enumerate(names)}
+    for name in ("time", *needed):
+        if name.lower() not in vectors:
+            raise RunError(f"{path} has no vector {name} (only {', '.join(names)})")
+    for prefix in prefixes:
+        if not any(name.startswith(prefix) for name in vectors):
+            raise RunError(f"{path} has no vector named {prefix}*")
+    if np.any(np.diff(vectors["time"]) <= 0):
+        raise RunError(f"{path}: time does not rise")
+    return vectors
+
+
+def soa_warnings(log, deck, after=0.0, marker=None):
+    """Safe-operating-area warnings that the npn13G2 card printed at or after a time, and after a marker line if given."""
+    log, deck = Path(log), Path(deck)
+    for path in (log, deck):
+        if not path.is_file():
+            raise RunError(f"{path} is missing")
+    options = " ".join(re.findall(r"(?im)^\s*\.option\b(.*)$", deck.read_text(errors="replace"))).lower()
+    if not re.search(r"\bwarn\s*=\s*1\b", options) or not re.search(r"\bmaxwarns\s*=\s*\d{3,}", options):
+        raise RunError(f"{deck} does not set warn=1 and maxwarns of 100 or more, so its warnings can't be counted")
+    text = log.read_text(errors="replace")
+    if marker is not None:
+        if marker not in text:
+            raise RunError(f"{log} lacks the line {marker!r}")
+        text = text[text.index(marker):]
+    if "No. of Data Rows" not in text:
+        raise RunError(f"{log} shows no finished analysis")
+    times = [float(match[1]) for match in WARNING.finditer(text)]
+    if len(times) != text.count("has exceeded"):
+        raise RunError(f"{log}: a safe-operating-area warning could not be read")
+    return sum(time >= after for time in times)
+
+
+def window(time, signal, start, stop, points):
+    """The signal on a uniform grid of points over [start, stop), interpolated linearly."""
+    if time[0] > start + 1e-15 or time[-1] < stop - 1e-15:
+        raise RunError(f"the data cover {time[0]:.4g} to {time[-1]:.4g} s, not the window {start:.4g} to {stop:.4g} s")
+    grid = start + (stop - start) * np.arange(points) / points
+    return np.interp(grid, time, signal)
+
+
+def phasor(samples, cycles):
+    """Complex amplitude of the tone that makes exactly this many cycles over the samples."""
+    count = len(samples)
+    if cycles <= 0 or 2 * cycles >= count:
+        raise RunError(f"a tone of {cycles} cycles can't be resolved from {count} samples")
+    return 2 * np.fft.rfft(samples)[cycles] / count
