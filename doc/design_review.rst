@@ -41,7 +41,7 @@ The plan of Cedrim was reviewed before design by reviewers who had no part in it
      - CI time was twice the budget.
      - major
      - The crossed-quad fault is held by p2f_typical alone (5 runs at tt), and the startup bench sets its own step.
-     - One tran run takes 87 s of CPU time. The whole check took about 16 minutes on 8 cores. Both are recorded in the README.
+     - One tran run takes 87 s of CPU time. ``bash .ci/run`` took 883 s on 8 cores (106 CPU minutes). Both are recorded in the README.
    * - R7
      - A 20 mA floor passes a half-started reference, and power-up stress would count as SOA warnings.
      - minor
