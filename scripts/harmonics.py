@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """Output harmonics of a tran run"""
 
-import argparse
 import math
 import sys
 
 import numpy as np
 
-from rundata import RunError, parameter, phasor, read_vectors, run_folder, soa_warnings, window
+from rundata import RunError, phasor, post_main, read_vectors, soa_warnings, window
 
 LOAD_OHM = 100.0
 WINDOW_S = 1e-9
@@ -64,25 +63,15 @@ def figures(vectors, fin, window_s=WINDOW_S, points=POINTS):
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--fin", help="input tone in Hz (default: $SIGNOFF_FIN)")
-    arguments = parser.parse_args(argv)
-    try:
-        folder = run_folder(arguments.folder)
-        fin = parameter("fin", arguments.fin)
-        print(f"harmonics: reading {folder}/tran.dat at fin = {fin:g} Hz", file=sys.stderr)
-        vectors = read_vectors(folder / "tran.dat", NEEDED, ("vce_",))
-        results = figures(vectors, fin)
-        results["soa_warnings"] = soa_warnings(folder / "run.log", folder / "run.sp")
-    except RunError as error:
-        print(f"harmonics: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def measure(folder, fin):
+    vectors = read_vectors(folder / "tran.dat", NEEDED, ("vce_",))
+    results = figures(vectors, fin)
+    results["soa_warnings"] = soa_warnings(folder / "run.log", folder / "run.sp")
+    return results
 
+
+def main(argv=None):
+    return post_main("harmonics", __doc__, "fin", "Hz", measure, argv)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,8 +1,10 @@
 """Run folder reader"""
 
+import argparse
 import math
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -103,3 +105,22 @@ def phasor(samples, cycles):
     if cycles <= 0 or 2 * cycles >= count:
         raise RunError(f"a tone of {cycles} cycles can't be resolved from {count} samples")
     return 2 * np.fft.rfft(samples)[cycles] / count
+
+
+def post_main(name, description, quantity, unit, measure, argv=None):
+    """Command line of a post script: the run folder and one condition in, figures as 'name = number' out."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument(f"--{quantity}", help=f"in {unit} (default: $SIGNOFF_{quantity.upper()})")
+    arguments = parser.parse_args(argv)
+    try:
+        folder = run_folder(arguments.folder)
+        value = parameter(quantity, getattr(arguments, quantity))
+        print(f"{name}: reading {folder} at {quantity} = {value:g} {unit}", file=sys.stderr)
+        results = measure(folder, value)
+    except RunError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, number in results.items():
+        print(f"{figure} = {number:.6g}")
+    return 0

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Start-up figures of a supply-ramp run"""
 
-import argparse
 import sys
 
 import numpy as np
 
-from rundata import RunError, parameter, read_vectors, run_folder, soa_warnings
+from rundata import RunError, post_main, read_vectors, soa_warnings
 
 SETTLE_S = 1e-6
 SPAN_S = 1e-6
@@ -45,26 +44,16 @@ def figures(ramped, forced, tramp):
     }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--tramp", help="supply ramp time in s (default: $SIGNOFF_TRAMP)")
-    arguments = parser.parse_args(argv)
-    try:
-        folder = run_folder(arguments.folder)
-        tramp = parameter("tramp", arguments.tramp)
-        print(f"startup: reading {folder} for a ramp of {tramp:g} s", file=sys.stderr)
-        ramped = read_vectors(folder / "ramp.dat", NEEDED, ("vce_",))
-        forced = read_vectors(folder / "forced.dat", ("i(vdut)",))
-        results = figures(ramped, forced, tramp)
-        results["soa_warnings"] = soa_warnings(folder / "run.log", folder / "run.sp", after=tramp + SETTLE_S, marker=MARKER)
-    except RunError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def measure(folder, tramp):
+    ramped = read_vectors(folder / "ramp.dat", NEEDED, ("vce_",))
+    forced = read_vectors(folder / "forced.dat", ("i(vdut)",))
+    results = figures(ramped, forced, tramp)
+    results["soa_warnings"] = soa_warnings(folder / "run.log", folder / "run.sp", after=tramp + SETTLE_S, marker=MARKER)
+    return results
 
+
+def main(argv=None):
+    return post_main("startup", __doc__, "tramp", "s", measure, argv)
 
 if __name__ == "__main__":
     sys.exit(main())
