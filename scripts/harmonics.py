@@ -73,5 +73,6 @@ def measure(folder, fin):
 def main(argv=None):
     return post_main("harmonics", __doc__, "fin", "Hz", measure, argv)
 
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -55,5 +55,6 @@ def measure(folder, tramp):
 def main(argv=None):
     return post_main("startup", __doc__, "tramp", "s", measure, argv)
 
+
 if __name__ == "__main__":
     sys.exit(main())

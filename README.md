@@ -66,7 +66,7 @@ Figures are from the whole `signoff run signoff/cedrim.toml` of 2026-12-19, on s
 
 The project's own rows hold the findings of the design review: no safe-operating-area warning in any tran run (met), the squarer's least Vce at least 0.7 V (0.78 V at slow_hot, met), output common mode at 2f at least 25 dB below each side's signal (20.1 dB at slow_hot 21 GHz, open), and a clean start from both supply ramps (met). signoff/pending lists every open row with its cause.
 
-One tran run (the whole circuit with its load copy, 5 ns at a 0.25 ps step limit) takes 87 s of CPU time at tt and 17 GHz, against 90 s in the budget (`make sim`, 85 s of wall time). `bash .ci/run` in a fresh clone with an empty HOME took 883 s of wall time and 106 CPU minutes on 8 cores, which puts a 2-core machine near 55 minutes.
+One tran run (the whole circuit with its load copy, 5 ns at a 0.25 ps step limit) takes 87 s of CPU time at tt and 17 GHz, against 90 s in the budget (`make sim`, 85 s of wall time). `bash .ci/run` in a fresh clone with an empty HOME took 883 s of wall time and 106 CPU minutes on 8 cores, and 862 s in a second run. A 2-core machine was not tried; from the CPU time it would need about 55 minutes.
 
 ## Layout of the repository
 
