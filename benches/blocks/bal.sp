@@ -2,12 +2,15 @@
 
 .include kit_tt.spice
 .include ../../cells/coil.spice
+.include ../../cells/cedrim_ref.spice
 .include ../../cells/cedrim_bal.spice
 .option warn=1
 
-* Supply and bias
-vcc vcc 0 3.3
-ibias 0 ibias 200u
+.param vdd=3.3
+
+* Supply, and bias from the reference
+vcc vcc 0 {vdd}
+xref vcc 0 ibias vcc vcc vcc cedrim_ref
 
 * 50 ohm source, -10 dBm into a matched input
 vsig source 0 dc 0 sin(0 0.2 13e9) ac 1

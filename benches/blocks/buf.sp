@@ -1,6 +1,7 @@
 Output buffer at typical, 26 to 42 GHz
 .include kit_tt.spice
 .include ../../cells/coil.spice
+.include ../../cells/cedrim_ref.spice
 .include ../../cells/cedrim_buf.spice
 * ngspice prints only the first five SOA warnings of a run unless maxwarns is raised
 .option warn=1 maxwarns=100000
@@ -9,7 +10,7 @@ Output buffer at typical, 26 to 42 GHz
 
 * Power and bias the buffer
 vcc vcc 0 {vdd}
-ibias 0 ibias dc 200u
+xref vcc 0 vcc vcc vcc ibias cedrim_ref
 
 * Drive from a squarer stand-in, 60 ohm a side, with 2f common mode on top
 vcm cm 0 sin(0 {cmshare*vpk/2} {fout})

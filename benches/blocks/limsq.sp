@@ -1,6 +1,7 @@
 Limiter driving the squarer
 .include kit_tt.spice
 .include ../../cells/coil.spice
+.include ../../cells/cedrim_ref.spice
 .include ../../cells/cedrim_lim.spice
 .include ../../cells/cedrim_sq.spice
 .option warn=1 maxwarns=1000000 noinit
@@ -9,19 +10,17 @@ Limiter driving the squarer
 .param fin=17g
 .param vdiff=0.25
 .param unbalance=0
-.param vsupply=3.3
-.param ibias=200u
+.param vdd=3.3
 .param imbalance_db={3*unbalance}
 .param imbalance_deg={25*unbalance}
 .param gain_p={10**(imbalance_db/40)}
 .csparam f1={fin}
 
 * Supply each block from its own source
-vlim vcc_lim 0 {vsupply}
-vsq vcc_sq 0 {vsupply}
-vbias vcc_bias 0 {vsupply}
-ilim vcc_bias ibias_lim {ibias}
-isq vcc_bias ibias_sq {ibias}
+vlim vcc_lim 0 {vdd}
+vsq vcc_sq 0 {vdd}
+vbias vcc_bias 0 {vdd}
+xref vcc_bias 0 vcc_bias ibias_lim ibias_sq vcc_bias cedrim_ref
 
 * Drive the limiter differentially, 50 ohm a side
 vsp srcp 0 dc 0 sin(0 {0.5*vdiff*gain_p} {fin} 0 0 {imbalance_deg/2})
