@@ -7,8 +7,11 @@ export SPICE_USERINIT_DIR := $(CURDIR)/sim
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 FIN ?= 17e9
+JOBS ?= $(shell nproc)
+MISMATCH_FIN ?= 13e9
+MISMATCH_SAMPLES ?= 64
 
-.PHONY: all deps sim test check signoff clean
+.PHONY: all deps sim test check signoff crossed mismatch clean
 
 all: check
 
@@ -34,6 +37,14 @@ signoff: deps
 	done
 
 check: test signoff
+
+# Block testbenches at the crossed corners, outside CI
+crossed: deps
+	signoff sim sweeps/crossed.toml bal limsq buf ref --out build/crossed -j $(JOBS)
+
+# Longer fixed-seed mismatch run at typical and one tone, outside CI
+mismatch: deps
+	signoff sim signoff/cedrim.toml tran --corner tt --at fin=$(MISMATCH_FIN) --samples $(MISMATCH_SAMPLES) --out build/mismatch -j $(JOBS)
 
 clean:
 	rm -rf build

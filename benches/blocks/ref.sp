@@ -5,8 +5,8 @@
 .option warn=1
 
 * Supply ramp
-.param ramp=1n
-vcc vcc 0 pwl(0 0 {ramp} 3.3)
+.param vdd=3.3 ramp=1n
+vcc vcc 0 pwl(0 0 {ramp} {vdd})
 
 * Reference into four block masters
 xref vcc 0 ibal ilim isq ibuf cedrim_ref
@@ -88,7 +88,7 @@ let icc_forced_ma = icc_forced*1e3
 let icc_ratio = $icc_start/icc_forced
 print icc_forced_ma icc_ratio
 
-echo "outputs at 27 C, 3.3 V"
+echo "outputs after the forced start"
 let ibal_ua = ibal_avg*1e6
 let ilim_ua = ilim_avg*1e6
 let isq_ua = isq_avg*1e6
@@ -100,46 +100,6 @@ echo "ibuf against its pin voltage"
 let pin_step_pct = 100*(ibuf_high-ibuf_avg)/ibuf_avg
 print pin_low pin_high pin_step_pct
 
-* Sweep temperature, then supply, from a kicked start
-echo "sweep: -20 C, 3.3 V"
-option temp=-20
-alter @vcc[pwl] = [ 0 0 1n 3.3 ]
-tran 0.1n 0.3u 0 2n
-meas tran ibal_avg avg i(vsbal) from=0.25u to=0.3u
-meas tran icc_avg avg i(vcc) from=0.25u to=0.3u
-let ibal_ua_m20c = ibal_avg*1e6
-let supply_ma_m20c = -icc_avg*1e3
-print ibal_ua_m20c supply_ma_m20c
-
-echo "sweep: 85 C, 3.3 V"
-option temp=85
-alter @vcc[pwl] = [ 0 0 1n 3.3 ]
-tran 0.1n 0.3u 0 2n
-meas tran ibal_avg avg i(vsbal) from=0.25u to=0.3u
-meas tran icc_avg avg i(vcc) from=0.25u to=0.3u
-let ibal_ua_85c = ibal_avg*1e6
-let supply_ma_85c = -icc_avg*1e3
-print ibal_ua_85c supply_ma_85c
-
-echo "sweep: 27 C, 3.135 V"
-option temp=27
-alter @vcc[pwl] = [ 0 0 1n 3.135 ]
-tran 0.1n 0.3u 0 2n
-meas tran ibal_avg avg i(vsbal) from=0.25u to=0.3u
-meas tran icc_avg avg i(vcc) from=0.25u to=0.3u
-let ibal_ua_3v135 = ibal_avg*1e6
-let supply_ma_3v135 = -icc_avg*1e3
-print ibal_ua_3v135 supply_ma_3v135
-
-echo "sweep: 27 C, 3.465 V"
-option temp=27
-alter @vcc[pwl] = [ 0 0 1n 3.465 ]
-tran 0.1n 0.3u 0 2n
-meas tran ibal_avg avg i(vsbal) from=0.25u to=0.3u
-meas tran icc_avg avg i(vcc) from=0.25u to=0.3u
-let ibal_ua_3v465 = ibal_avg*1e6
-let supply_ma_3v465 = -icc_avg*1e3
-print ibal_ua_3v465 supply_ma_3v465
 .endc
 
 .end
