@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 FIN ?= 17e9
 
-.PHONY: all deps sim test check signoff clean
+.PHONY: all deps layout pictures sim test check signoff clean
 
 all: check
 
@@ -20,8 +20,16 @@ $(VENV)/ready: requirements.txt
 
 deps: $(VENV)/ready
 
+# Drawn cells, from the kit's PCells, into build/layout
+layout: deps
+	$(VENV)/bin/python layout/draw.py
+
+# Pictures of the drawn cells in doc/, committed with the script that draws them
+pictures: layout
+	$(VENV)/bin/python layout/picture.py
+
 # Whole circuit at one corner and tone
-sim: deps
+sim: layout
 	signoff sim signoff/cedrim.toml tran --corner $(CORNER) --at fin=$(FIN) --samples 0
 
 test: deps
@@ -33,7 +41,7 @@ signoff: deps
 	  signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: layout test signoff
 
 clean:
 	rm -rf build

@@ -110,13 +110,4 @@ xrt4 et4 gnd gnd rppd w=6u l=1.3u
 xqtd1 gnd gnd gnd gnd npn13G2 Nx=2
 xqtd2 gnd gnd gnd gnd npn13G2 Nx=2
 
-* Wire loads
-cw_bp bp gnd 6f
-cw_bn bn gnd 6f
-cw_cp cp gnd 5f
-cw_cn cn gnd 5f
-cw_e e gnd 5f
-cw_outp outp gnd 3f
-cw_outn outn gnd 3f
-
 .ends cedrim_lim

@@ -95,3 +95,18 @@ Common-mode mu overwritten
 
 Window start
    ngspice saves its first point a little after the start time of ``tran``, so the FFT window of the last nanosecond was not covered and the post script refused the run. The tran bench keeps data from 3.99 ns.
+
+Limiter layout
+--------------
+
+Substrate ties of the dummies
+   The first drawing failed DRC. The dummies' ptap1 ties sat 0.19 um from the transistors' pSD (pSD.b asks 0.31 um) and the load dummies' ties 0.3 um from the rsil EXTBlock (EXTB.c), and the inner metals of the via stacks were under the 0.144 um2 minimum area. The ties moved 4.8 um above the rows and 1.2 um beside the rsil bodies, and every inner metal of a stack got a 0.4 um pad.
+
+Wiring capacitance of the pair
+   The first extraction put 43.7 fF on each pair base (6 fF in the schematic's estimate), 14.9 fF of it between the two bases, whose tracks ran 0.5 um apart over the whole row. The row tracks are 0.3 um wide on a 2.6 um pitch now, which gives 34.9 fF a base and 4.2 fF between them. The extracted limiter still swings 738 mV at tt and 17 GHz against 759 mV on the schematic, because its input falls from 213 to 201 mV.
+
+Track pitch against the cascode bias bus
+   Widening the track pitch put the upper row's far collector track on the cascode bias bus, and LVS found cp, cn and vcas merged. The cascode row's height now follows the track pitch.
+
+Squarer load of the limiter bench
+   A stand-in with 50 fF of cap_cmim for the quad's bases matched the squarer's small-signal input admittance within 3%, yet the limiter swung 790 mV into it at tt and 17 GHz against 762 mV into the real squarer, because the switching quad loads its port less than its small-signal capacitance says. 35 fF (4.8 um square) matches the real squarer within 2% at tt, slow_cold and fast_cold.
