@@ -37,9 +37,6 @@ BAND = [
     ("xcbus",),
     ("xcpb",),
     ("xrct", "vcas", "vcc"),
-    ("xrcb", "vcas", "gnd"),
-    ("xrsup", "pbias", "vcc"),
-    ("xrrep", "gnd", "erep"),
     ("xqrep", {"b": "down", "e": "up", "c": "b"}),
     ("xrm", "gnd", "em"),
     ("xqm", {"c": "up", "b": "down", "e": "up"}),
@@ -47,6 +44,13 @@ BAND = [
     ("xqh", {"c": "up", "b": "down", "e": "down"}),
     ("xrhc", "hd", "hc"),
     ("xqhd", {"c": "up", "e": "down", "b": "c"}),
+]
+
+# Long bias resistors, lying in a stack at the band's right end, bottom first: left pin net, right pin net
+BAND_STACK = [
+    ("xrsup", "pbias", "vcc"),
+    ("xrcb", "vcas", "gnd"),
+    ("xrrep", "gnd", "erep"),
     ("xrpd", "bus", "gnd"),
 ]
 
@@ -60,6 +64,7 @@ BASE_TRACK = 4.0
 ROW_TRACK = 2.6
 TRACK = 1.0
 BAND_GAP = 1.5
+STAGGER = 0.8
 
 
 def snap(value):
@@ -263,6 +268,17 @@ class Resistor:
         return bar
 
 
+class LyingResistor:
+    """A resistor of the schematic turned to lie along x, placed by the left end and top edge of its body."""
+
+    def __init__(self, sheet, name, x, y):
+        model, self.nets, sizes = sheet.device(name)
+        cell = sheet.pcell(model, {"w": f"{sizes['w']:g}u", "l": f"{sizes['l']:g}u"})
+        trans = sheet.insert(cell, x, y, rotation=3)
+        self.left, self.right = sorted(sheet.shapes(cell, "Metal1.pin", trans), key=lambda box: box.left)
+        self.bottom = y - sizes["w"]
+
+
 class Capacitor:
     """A cmim PCell (cap_cmim) placed by its MIM's lower left corner."""
 
@@ -415,7 +431,7 @@ def side(sheet, sign, trunks, rows_y, rail):
     return pin.center().y
 
 
-def band(sheet, y0, trunks):
+def band(sheet, y0, trunks, keep_clear):
     """Bias devices in one row between a lower and an upper channel of tracks."""
     lower = ["gnd", "pbias", "vcas", "bus"]
     upper = []
@@ -425,34 +441,34 @@ def band(sheet, y0, trunks):
         model, nets, sizes = sheet.schematic[name]
         if model == "cap_cmim":
             plan.append((name, "cap", sizes["w"] + 1.2, {"down": nets[:2]}))
+            lower.extend(nets[:2])
         elif model == "npn13G2":
-            ways = entry[1]
             width = sheet.pcell("npn13G2", {"Nx": int(sizes.get("nx", 1))}).dbbox().width()
             terminals = dict(zip("cbe", nets))
-            routes = {terminal: (terminals[terminal], way) for terminal, way in ways.items() if way in ("up", "down")}
+            routes = {terminal: (terminals[terminal], way) for terminal, way in entry[1].items() if way in ("up", "down")}
             plan.append((name, "npn", width, routes))
             for net, way in routes.values():
                 (upper if way == "up" else lower).append(net)
         else:
-            low, high = entry[1], entry[2]
-            if {low, high} != set(nets[:2]):
-                sys.exit(f"draw.py: {name} joins {nets[:2]} in the schematic, not {low} and {high}")
-            plan.append((name, "resistor", sizes["w"] + 0.4, {"low": low, "high": high}))
-            lower.append(low)
-            upper.append(high)
-        if model == "cap_cmim":
-            lower.extend(nets[:2])
+            plan.append((name, "resistor", sizes["w"] + 0.4, check_nets(sheet, entry)))
+            lower.append(entry[1])
+            upper.append(entry[2])
+    for entry in BAND_STACK:
+        check_nets(sheet, entry)
+        lower.append(entry[1])
+        upper.append(entry[2])
+    longest = max(sheet.schematic[name][2]["l"] for name, _, _ in BAND_STACK)
+    margin = 1.05 + STAGGER * (len(BAND_STACK) - 1)
+    plan.append(("stack", "stack", longest + 2 * margin, {}))
     lower = list(dict.fromkeys(lower))
     upper = list(dict.fromkeys(upper))
     bottom = Channel(sheet, lower, y0)
     row = y0 + TRACK * len(lower) + 0.5
     total = sum(width for _, _, width, _ in plan) + BAND_GAP * (len(plan) - 1)
-    x = snap(-trunks["gnd"] + 3.0)
-    if x + total > trunks["gnd"] - 3.0:
-        sys.exit("draw.py: the bias band is wider than the pair rows")
+    left = snap(-total / 2)
 
     # Place the row, then route each terminal to its channel
-    placed, top = [], row
+    placed, top, x = [], row, left
     for name, kind, width, routes in plan:
         if kind == "cap":
             device = Capacitor(sheet, name, x + 0.6, row + 0.6)
@@ -460,9 +476,15 @@ def band(sheet, y0, trunks):
         elif kind == "npn":
             device = Npn(sheet, name, x + width / 2, row + 3.6)
             top = max(top, device.bbox.top)
-        else:
+        elif kind == "resistor":
             device = Resistor(sheet, name, x + width / 2, low=row + 0.5)
             top = max(top, device.high.top)
+        else:
+            pitch = max(sheet.schematic[name][2]["w"] for name, _, _ in BAND_STACK) + 1.6
+            device = [LyingResistor(sheet, name, x + margin, row + 0.6 + pitch * k + sheet.schematic[name][2]["w"])
+                      for k, (name, _, _) in enumerate(BAND_STACK)]
+            top = max(top, row + 0.6 + pitch * len(BAND_STACK))
+            routes = {"left": x + margin, "right": x + margin + longest}
         placed.append((device, kind, routes))
         x += width + BAND_GAP
     upper_channel = Channel(sheet, upper, top + 1.2)
@@ -471,6 +493,9 @@ def band(sheet, y0, trunks):
         if kind == "cap":
             net_top, net_bottom = routes["down"]
             tab = device.top.left + 1.0
+            for clear in keep_clear:
+                if abs(tab - clear) < 2.5 or abs(device.plate.right - 0.8 - clear) < 2.0:
+                    sys.exit(f"draw.py: a tab of a bias capacitor lands on the vertical line at x = {clear}")
             y_top = bottom.attach(net_top, tab)
             sheet.vwire("TopMetal1", tab, y_top - 0.82, device.top.bottom + 1.0, 2.0)
             sheet.via(tab, y_top, "Metal3", "TopMetal1")
@@ -481,7 +506,7 @@ def band(sheet, y0, trunks):
         elif kind == "resistor":
             device.stub(device.low, bottom.attach(routes["low"], device.x))
             device.stub(device.high, upper_channel.attach(routes["high"], device.x))
-        else:
+        elif kind == "npn":
             ways = {terminal: way for terminal, (net, way) in routes.items()}
             if len(routes) < 3:
                 device.diode()
@@ -490,13 +515,23 @@ def band(sheet, y0, trunks):
                 if terminal == "e":
                     device.emitter_column(channel.attach(net, device.emitter_x()))
                     continue
-                clear = ways.get("e") == way
-                dx = -0.6 if clear else 0.0
+                dx = -0.6 if ways.get("e") == way else 0.0
                 y = channel.attach(net, device.x + dx)
                 (device.collector_stub if terminal == "c" else device.base_stub)(y, dx)
+        else:
+            # Stagger the stack's risers so that none crosses another's tab
+            count = len(device)
+            for k, (resistor, (_, low, high)) in enumerate(zip(device, BAND_STACK)):
+                for pin, net, channel, x in (
+                        (resistor.left, low, bottom, routes["left"] - 0.75 - STAGGER * k),
+                        (resistor.right, high, upper_channel, routes["right"] + 0.75 + STAGGER * (count - 1 - k))):
+                    y = pin.center().y
+                    sheet.box("Metal1", min(x - 0.15, pin.left), y - 0.15, max(x + 0.15, pin.right), y + 0.15)
+                    sheet.via(x, y, "Metal1", "Metal2")
+                    stub(sheet, x, y, channel.attach(net, x))
 
     # Join the nets that have a track in both channels
-    x = snap(-trunks["gnd"] + 3.0 + total + 2.0)
+    x = snap(left + total + 2.0)
     for net in upper:
         if net in lower:
             y1, y2 = bottom.attach(net, x), upper_channel.attach(net, x)
@@ -504,7 +539,15 @@ def band(sheet, y0, trunks):
             sheet.via(x, y1, "Metal3", "Metal4")
             sheet.via(x, y2, "Metal3", "Metal4")
             x += 1.2
-    return bottom, upper_channel
+    return bottom, upper_channel, left
+
+
+def check_nets(sheet, entry):
+    name, low, high = entry
+    nets = sheet.schematic[name][1]
+    if {low, high} != set(nets[:2]):
+        sys.exit(f"draw.py: {name} joins {nets[:2]} in the schematic, not {low} and {high}")
+    return {"low": low, "high": high}
 
 
 def draw_limiter(db, schematic):
@@ -544,8 +587,8 @@ def draw_limiter(db, schematic):
         sheet.hwire("Metal3", cascode_y, sign * (trunks["c"] + 0.3), sign * gap, 1.0)
         sheet.vwire("Metal4", sign * trunks["c"], rows_y[1] + COLLECTOR_TRACK, cascode_y, 0.6)
         sheet.via(sign * trunks["c"], cascode_y, "Metal3", "Metal4")
-    vcas_link = snap(-(outer + pitch / 2 + 2.0))
-    sheet.hwire("Metal3", cascode_y - BASE_TRACK, vcas_link - 0.3, outer + 0.3, 0.5)
+    vcas_link = snap(outer + pitch / 2 + 2.0)
+    sheet.hwire("Metal3", cascode_y - BASE_TRACK, -outer - 0.3, vcas_link + 0.3, 0.5)
 
     # Loads between dummies, on the outputs of the cascodes
     slots = LOAD_ROW.split()
@@ -571,7 +614,7 @@ def draw_limiter(db, schematic):
     bias_ends = [side(sheet, sign, trunks, rows_y, rail) for sign in (-1, 1)]
 
     # Bias band above the loads, and the trunks that reach it
-    lower, upper = band(sheet, loads["p"].high.top + 1.5, trunks)
+    lower, upper, left = band(sheet, loads["p"].high.top + 1.5, trunks, (0.0, vcas_link))
     for sign, bias_end in zip((-1, 1), bias_ends):
         y = lower.attach("pbias", sign * trunks["pbias"])
         sheet.vwire("Metal4", sign * trunks["pbias"], bias_end, y, 0.6)
@@ -589,7 +632,7 @@ def draw_limiter(db, schematic):
     sheet.via(0.0, y, "Metal3", "Metal5")
 
     # Ports of the bias band, and the substrate tie of gnd
-    port = -trunks["gnd"] - 2.5
+    port = min(left, -trunks["gnd"]) - 2.5
     for channel, net in ((upper, "vcc"), (lower, "ibias")):
         y = channel.attach(net, port)
         sheet.via(port, y, "Metal1", "Metal3", columns=2, rows=2)
