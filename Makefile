@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 MISMATCH_FIN ?= 13e9
 MISMATCH_SAMPLES ?= 64
 
-.PHONY: all deps sim test check signoff crossed mismatch clean
+.PHONY: all deps layout pictures sim test check signoff crossed mismatch clean
 
 all: check
 
@@ -23,8 +23,16 @@ $(VENV)/ready: requirements.txt
 
 deps: $(VENV)/ready
 
+# Drawn cells, from the kit's PCells, into build/layout
+layout: deps
+	$(VENV)/bin/python layout/draw.py
+
+# Pictures of the drawn cells in doc/, committed with the script that draws them
+pictures: layout
+	$(VENV)/bin/python layout/picture.py
+
 # Whole circuit at one corner and tone
-sim: deps
+sim: layout
 	signoff sim signoff/cedrim.toml tran --corner $(CORNER) --at fin=$(FIN) --samples 0
 
 test: deps
@@ -36,7 +44,7 @@ signoff: deps
 	  signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: layout test signoff
 
 # Block testbenches at the crossed corners, outside CI
 crossed: deps
