@@ -110,3 +110,32 @@ Track pitch against the cascode bias bus
 
 Squarer load of the limiter bench
    A stand-in with 50 fF of cap_cmim for the quad's bases matched the squarer's small-signal input admittance within 3%, yet the limiter swung 790 mV into it at tt and 17 GHz against 762 mV into the real squarer, because the switching quad loads its port less than its small-signal capacitance says. 35 fF (4.8 um square) matches the real squarer within 2% at tt, slow_cold and fast_cold.
+
+Squarer layout
+--------------
+
+Figures in this section are from the extracted squarer in its own testbench at tt and 17 GHz, unless a note names another run.
+
+Capacitor straps and plate spacing
+   The first drawing failed DRC and LVS. The Metal5 and TopMetal1 straps of the edge capacitors started 1 um outside their plates instead of inside, so lop and the ground of xcbp and xcbn were left open, and the stacked edge capacitors stood 1.5 um apart, which put their TopMetal1 plates 1.58 um apart (TM1.b asks 1.64 um). The straps now start inside the plates and the capacitors stand 2 um apart.
+
+Load taps over the rsil body
+   The vias that take the load's pins down to the collector tracks landed on the rsil body beside the pins, so outp and outn reached the load alone (M1.d, and LVS found the collectors on their own nets). They now sit 0.75 um beyond the body's ends on an extension of each pin.
+
+Trunk ends
+   The RF trunk stopped at the lower-pair tracks and left the via of the lowest network capacitor alone on Metal4 (M4.d). Each trunk now runs between the lowest and highest of its attachments.
+
+Load dummies tied through the substrate
+   Each pin of the two dummy load resistors had its own ptap, so LVS found them joined only through the substrate. The pins are now joined by a Metal1 bar on the side away from the load.
+
+Quad emitter capacitance
+   The first extraction put 26.6 fF on qep and on qen, about 8 fF of it the PCells' own metal. The quad now sits 9.5 um over the lower pair instead of 12 um, and the emitter tracks are 0.3 um wide on Metal4, which gives 22.1 fF. Removing the extracted capacitance of qep and qen from the squarer testbench raised the output common mode rejection from 26.8 to 29.5 dB.
+
+Fundamental leak from the trunks
+   With the LO trunk next to the collector trunk on each side, lop coupled 4.5 fF to outp and 0.08 fF to outn, and the squarer testbench gave only 32 dBc of fundamental at its output (tt, 17 GHz). A ground trunk between the two left 0.94 fF, and two more quiet trunks 0.77 fF. The rest came from the crossed collector and LO track pairs, which both put the p net on the near track left of the axis, so each output lay nearer the LO net of its own side. A grounded Metal3 shield between each quad row's collector stubs and its tracks brings the coupling to 0.27 fF against 0.08 fF and the fundamental to 61.6 dBc.
+
+RF port loaded by its wiring
+   The extracted rfp and rfn carried 28.2 and 28.0 fF, and the RF port fell from 345 mV on the schematic to 271 mV, with the 2f output at 188 mV against 235 mV. The lower-pair bases now run on straight tracks (the mirror exchanges rfp and rfn, so they need no crossing) and the LO trunk no longer lies next to the RF trunk, which gives 25.4 fF, 282 mV and 195 mV. The rest of the loss stays, because the divider's lower capacitor was sized for the schematic alone.
+
+Emitter nets without names
+   The extraction names the lower pair's emitter nets emitter, emitter_ and so on, because their matching is symmetric, and the tran testbench probes xsq.elp1 and xsq.eln1. Each lower-pair and tail emitter now carries its schematic name as a Metal1 text with no pin.

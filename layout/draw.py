@@ -54,6 +54,65 @@ BAND_STACK = [
     ("xrpd", "bus", "gnd"),
 ]
 
+# Squarer rows, top half first; the bottom half is the top half mirrored about the tail. The quad's 1 to 4
+# are xq1* to xq4*, and its second row is the first reversed. The lower pair's a is xqlp* and b xqln*,
+# each over its own degeneration resistor, and each row is the other with a and b exchanged.
+QUAD_ROWS = [
+    "d 1 2 3 4 1 2 3 4 d",
+    "d 4 3 2 1 4 3 2 1 d",
+]
+LOWER_ROWS = [
+    "d a a b b a a b b d",
+    "d b b a a b b a a d",
+]
+QUAD_UNITS = {"1": "xq1", "2": "xq2", "3": "xq3", "4": "xq4", "d": "xqqd"}
+LOWER_UNITS = {"a": "xqlp", "b": "xqln", "d": "xqld"}
+
+# Load between its dummies, lying across the top, bottom to top
+LOAD_STACK = "d r d"
+
+# Port networks at each edge, p on the left and n on the right. Capacitors stand in a column against the
+# trunks, top first, and name the trunk or neighbour of their bottom and top plates. Resistors stand in a
+# column outside them, next to the capacitor named, with the nets of their lower and upper pins.
+EDGE_CAPACITORS = [
+    ("xclo", {"bottom": "lo", "top": "in"}),
+    ("xcdiv", {"bottom": "rf", "top": "rfx"}),
+    ("xcb", {"bottom": "gnd", "top": "rf"}),
+]
+EDGE_RESISTORS = [
+    ("xrlo", "xclo", "lo", "qbias"),
+    ("xrrf", "xcdiv", "in", "rfx"),
+    ("xrb", "xcb", "rf", "ibias"),
+]
+
+# Bias band of the squarer, as the limiter's
+SQUARER_BAND = [
+    ("xcqb",),
+    ("xcbus",),
+    ("xclp",),
+    ("xrqt", "qbias", "vcc"),
+    ("xrm", "gnd", "em"),
+    ("xqm", {"c": "up", "b": "down", "e": "up"}),
+    ("xrmc", "ibias", "mc"),
+    ("xqh", {"c": "up", "b": "down", "e": "down"}),
+    ("xrhc", "hd", "hc"),
+    ("xqhd", {"c": "up", "e": "down", "b": "c"}),
+]
+SQUARER_STACK = [
+    ("xrpd", "bus", "gnd"),
+    ("xrqb", "qbias", "gnd"),
+]
+
+# Heights in um: the squarer's rows from the resistor pins below them, its tracks from their rows. The
+# quad sits close over the lower pair and its emitter tracks run on Metal4, to keep qep and qen light.
+LOWER_OVER_RESISTOR = 5.2
+QUAD_OVER_LOWER = 9.5
+NEAR_TRACK = 2.4
+EMITTER_TRACKS = (6.2, 7.4)
+SHIELD_TRACK = 2.7
+ROW_CLEARANCE = 1.5
+PLATE_GAP = 2.0
+
 # Heights in um from the tail row's emitters
 PAIR_TOP_ROW = 11.0
 TAIL_BASE_BUS = -3.9
@@ -65,6 +124,7 @@ ROW_TRACK = 2.6
 TRACK = 1.0
 BAND_GAP = 1.5
 STAGGER = 0.8
+RESISTOR_GAP = 1.2
 
 
 def snap(value):
@@ -135,8 +195,8 @@ class Sheet:
             sys.exit(f"draw.py: the kit has no PCell {kind}")
         return cell
 
-    def insert(self, cell, x, y, rotation=0):
-        trans = self.db.DTrans(rotation, False, self.db.DVector(snap(x), snap(y)))
+    def insert(self, cell, x, y, rotation=0, mirror=False):
+        trans = self.db.DTrans(rotation, mirror, self.db.DVector(snap(x), snap(y)))
         self.top.insert(self.db.DCellInstArray(cell.cell_index(), trans))
         return trans
 
@@ -184,25 +244,31 @@ class Sheet:
         self.box("Metal1.pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         self.top.shapes(self.layers["Metal1.text"]).insert(self.db.DText(text, self.db.DTrans(self.db.DVector(snap(x), snap(y)))))
 
+    def name(self, text, x, y):
+        """A net name on Metal1 with no pin, which keeps the schematic's name in the extracted netlist."""
+        self.top.shapes(self.layers["Metal1.text"]).insert(self.db.DText(text, self.db.DTrans(self.db.DVector(snap(x), snap(y)))))
+
     def ptap(self, x, y):
         """A 1 um substrate tie centred at x, y; its Metal1 covers 0.84 um."""
         self.insert(self.pcell("ptap1", {"w": "1u", "l": "1u"}), x - 0.5, y - 0.5)
 
 
 class Npn:
-    """An npn13G2 placed by its centre. c and b are the Metal1 strips, e the Metal2 emitter pad."""
+    """An npn13G2 placed by its centre. c and b are the Metal1 strips, e the Metal2 emitter pad.
+    A flipped device is mirrored about its row, with the collector below the emitter."""
 
-    def __init__(self, sheet, name, x, y, nx=None):
+    def __init__(self, sheet, name, x, y, nx=None, flip=False):
         self.sheet = sheet
         if name:
             model, self.nets, sizes = sheet.device(name)
             nx = int(sizes.get("nx", 1))
         cell = sheet.pcell("npn13G2", {"Nx": nx})
         middle = (cell.dbbox().left + cell.dbbox().right) / 2
-        self.trans = sheet.insert(cell, x - middle, y)
+        self.trans = sheet.insert(cell, x - middle, y, mirror=flip)
         self.x, self.y, self.nx = snap(x), snap(y), nx
         self.bbox = cell.dbbox().transformed(self.trans)
-        self.b, self.c = sheet.shapes(cell, "Metal1.pin", self.trans)
+        lower, upper = sheet.shapes(cell, "Metal1.pin", self.trans)
+        self.b, self.c = (upper, lower) if flip else (lower, upper)
         self.e = sheet.shapes(cell, "Metal2", self.trans)[0]
         self.emitters = [snap(self.trans.disp.x + 1.85 * k) for k in range(nx)]
 
@@ -230,8 +296,10 @@ class Npn:
             self.sheet.via(x, self.y, "Metal2", "Metal3", columns=2)
 
     def short(self, to_y):
-        """Ties a dummy's collector, base and emitter together, and on to a ptap above it."""
-        self.sheet.box("Metal1", self.emitters[0] - 0.35, self.b.bottom, self.emitters[0] + 0.35, to_y)
+        """Ties a dummy's collector, base and emitter together, and on to a ptap or rail at to_y."""
+        bottom = min(self.b.bottom, self.c.bottom, to_y)
+        top = max(self.b.top, self.c.top, to_y)
+        self.sheet.box("Metal1", self.emitters[0] - 0.35, bottom, self.emitters[0] + 0.35, top)
 
     def diode(self):
         """Ties base to collector beside the emitter, for a diode-connected device."""
@@ -269,14 +337,18 @@ class Resistor:
 
 
 class LyingResistor:
-    """A resistor of the schematic turned to lie along x, placed by the left end and top edge of its body."""
+    """A resistor turned to lie along x, placed by the left end and top edge of its body. Without a name
+    it is a dummy of the given model and size."""
 
-    def __init__(self, sheet, name, x, y):
-        model, self.nets, sizes = sheet.device(name)
-        cell = sheet.pcell(model, {"w": f"{sizes['w']:g}u", "l": f"{sizes['l']:g}u"})
+    def __init__(self, sheet, name, x, y, model=None, w=None, l=None):
+        if name:
+            model, self.nets, sizes = sheet.device(name)
+            w, l = sizes["w"], sizes["l"]
+        cell = sheet.pcell(model, {"w": f"{w:g}u", "l": f"{l:g}u"})
         trans = sheet.insert(cell, x, y, rotation=3)
         self.left, self.right = sorted(sheet.shapes(cell, "Metal1.pin", trans), key=lambda box: box.left)
-        self.bottom = y - sizes["w"]
+        self.bottom = y - w
+        self.top = y
 
 
 class Capacitor:
@@ -340,15 +412,20 @@ def pair_rows(sheet, rows_y, trunks):
                 track = near if (kind == "a") == (unit.x < 0) else far
                 (unit.collector_stub if side == "c" else unit.base_stub)(track)
             outer = max(unit.x for kind, unit in units if kind == "a")
-            trunk = trunks[side]
-            sheet.hwire("Metal3", near, -trunk - 0.3, -1.2, 0.3)
-            sheet.hwire("Metal3", far, -outer - 0.3, -0.3, 0.3)
-            sheet.vwire("Metal3", -0.5, near, far, 0.3)
-            sheet.hwire("Metal3", near, -0.7, trunk + 0.3, 0.3)
-            sheet.hwire("Metal3", far, 1.2, outer + 0.3, 0.3)
-            crossover(sheet, near, far)
-            sheet.via(-trunk, near, "Metal3", "Metal4")
-            sheet.via(trunk, near, "Metal3", "Metal4")
+            crossed_tracks(sheet, near, far, outer, trunks[side])
+
+
+def crossed_tracks(sheet, near, far, outer, trunk):
+    """A track pair for nets a and b: a runs from the left trunk on the near track and crosses to the far
+    track right of the axis, and b runs from the right trunk the mirror way, so both have equal lengths."""
+    sheet.hwire("Metal3", near, -trunk - 0.3, -1.2, 0.3)
+    sheet.hwire("Metal3", far, -outer - 0.3, -0.3, 0.3)
+    sheet.vwire("Metal3", -0.5, near, far, 0.3)
+    sheet.hwire("Metal3", near, -0.7, trunk + 0.3, 0.3)
+    sheet.hwire("Metal3", far, 1.2, outer + 0.3, 0.3)
+    crossover(sheet, near, far)
+    sheet.via(-trunk, near, "Metal3", "Metal4")
+    sheet.via(trunk, near, "Metal3", "Metal4")
 
 
 def crossover(sheet, near, far):
@@ -368,19 +445,25 @@ def pin_pitch(sheet, name):
     return second.center().y - first.center().y
 
 
-def tail_row(sheet, y, rows_y):
-    """Tail units with their emitter resistors below them, on a ground rail."""
+def tail_row(sheet, y, rows_y, joined="Metal3", tie=None, named=False):
+    """Tail units with their emitter resistors below them, on a ground rail. The collectors join the rows
+    at rows_y on the given metal, and the dummies tie to a ptap above them or, given tie, down to the rail.
+    named puts the schematic's emitter net names on the resistors."""
     slots = TAIL_ROW.split()
     nx = int(sheet.schematic["xqt1"][2].get("nx", 1))
-    pitch = sheet.pcell("npn13G2", {"Nx": nx}).dbbox().width() - 0.4
+    width = sheet.schematic["xrt1"][2]["w"]
+    pitch = max(sheet.pcell("npn13G2", {"Nx": nx}).dbbox().width() - 0.4, width + RESISTOR_GAP)
     names = {"t": iter(f"xqt{k}" for k in range(1, slots.count("t") + 1)), "d": iter(["xqtd1", "xqtd2"])}
     units, number = [], 0
     for k, kind in enumerate(slots):
         x = (k - (len(slots) - 1) / 2) * pitch
         unit = Npn(sheet, next(names[kind]), x, y, nx=nx)
         if kind == "d":
-            sheet.ptap(unit.emitters[0], y + DUMMY_TIE)
-            unit.short(y + DUMMY_TIE)
+            if tie is None:
+                sheet.ptap(unit.emitters[0], y + DUMMY_TIE)
+                unit.short(y + DUMMY_TIE)
+            else:
+                unit.short(tie)
             continue
         number += 1
         resistor = Resistor(sheet, f"xrt{number}", x, high=y + TAIL_RESISTOR)
@@ -390,14 +473,17 @@ def tail_row(sheet, y, rows_y):
         column = unit.e.left + 0.3
         sheet.box("Metal2", unit.e.left, unit.e.bottom, unit.e.left + 0.6, resistor.high.center().y)
         sheet.via(column, resistor.high.center().y, "Metal1", "Metal2")
+        if named:
+            sheet.name(unit.nets[2], resistor.x + 1.0, resistor.high.center().y)
         unit.base_stub(y + TAIL_BASE_BUS, dx=unit.e.right - 0.3 - unit.x)
 
         # Join the collector to both pair rows' emitter buses
         sheet.via(unit.x, unit.c.center().y, "Metal1", "Metal4")
         sheet.vwire("Metal4", unit.x, rows_y[1], rows_y[0], 1.0)
         for row in rows_y:
-            sheet.via(unit.x, row, "Metal3", "Metal4", columns=2)
+            sheet.via(unit.x, row, joined, "Metal4", columns=2 if joined == "Metal3" else 1)
     sheet.hwire("Metal3", y + TAIL_BASE_BUS, units[0].e.right - 0.6, units[-1].e.right, 0.5)
+    return units
 
 
 def side(sheet, sign, trunks, rows_y, rail):
@@ -431,12 +517,13 @@ def side(sheet, sign, trunks, rows_y, rail):
     return pin.center().y
 
 
-def band(sheet, y0, trunks, keep_clear):
-    """Bias devices in one row between a lower and an upper channel of tracks."""
-    lower = ["gnd", "pbias", "vcas", "bus"]
+def band(sheet, y0, keep_clear, entries=BAND, stack=BAND_STACK, lower=("gnd", "pbias", "vcas", "bus")):
+    """Bias devices in one row between a lower and an upper channel of tracks. The nets in lower come
+    first in the lower channel, where the core's trunks reach them."""
+    lower = list(lower)
     upper = []
     plan = []
-    for entry in BAND:
+    for entry in entries:
         name = entry[0]
         model, nets, sizes = sheet.schematic[name]
         if model == "cap_cmim":
@@ -453,12 +540,12 @@ def band(sheet, y0, trunks, keep_clear):
             plan.append((name, "resistor", sizes["w"] + 0.4, check_nets(sheet, entry)))
             lower.append(entry[1])
             upper.append(entry[2])
-    for entry in BAND_STACK:
+    for entry in stack:
         check_nets(sheet, entry)
         lower.append(entry[1])
         upper.append(entry[2])
-    longest = max(sheet.schematic[name][2]["l"] for name, _, _ in BAND_STACK)
-    margin = 1.05 + STAGGER * (len(BAND_STACK) - 1)
+    longest = max(sheet.schematic[name][2]["l"] for name, _, _ in stack)
+    margin = 1.05 + STAGGER * (len(stack) - 1)
     plan.append(("stack", "stack", longest + 2 * margin, {}))
     lower = list(dict.fromkeys(lower))
     upper = list(dict.fromkeys(upper))
@@ -480,10 +567,10 @@ def band(sheet, y0, trunks, keep_clear):
             device = Resistor(sheet, name, x + width / 2, low=row + 0.5)
             top = max(top, device.high.top)
         else:
-            pitch = max(sheet.schematic[name][2]["w"] for name, _, _ in BAND_STACK) + 1.6
+            pitch = max(sheet.schematic[name][2]["w"] for name, _, _ in stack) + 1.6
             device = [LyingResistor(sheet, name, x + margin, row + 0.6 + pitch * k + sheet.schematic[name][2]["w"])
-                      for k, (name, _, _) in enumerate(BAND_STACK)]
-            top = max(top, row + 0.6 + pitch * len(BAND_STACK))
+                      for k, (name, _, _) in enumerate(stack)]
+            top = max(top, row + 0.6 + pitch * len(stack))
             routes = {"left": x + margin, "right": x + margin + longest}
         placed.append((device, kind, routes))
         x += width + BAND_GAP
@@ -521,7 +608,7 @@ def band(sheet, y0, trunks, keep_clear):
         else:
             # Stagger the stack's risers so that none crosses another's tab
             count = len(device)
-            for k, (resistor, (_, low, high)) in enumerate(zip(device, BAND_STACK)):
+            for k, (resistor, (_, low, high)) in enumerate(zip(device, stack)):
                 for pin, net, channel, x in (
                         (resistor.left, low, bottom, routes["left"] - 0.75 - STAGGER * k),
                         (resistor.right, high, upper_channel, routes["right"] + 0.75 + STAGGER * (count - 1 - k))):
@@ -614,7 +701,7 @@ def draw_limiter(db, schematic):
     bias_ends = [side(sheet, sign, trunks, rows_y, rail) for sign in (-1, 1)]
 
     # Bias band above the loads, and the trunks that reach it
-    lower, upper, left = band(sheet, loads["p"].high.top + 1.5, trunks, (0.0, vcas_link))
+    lower, upper, left = band(sheet, loads["p"].high.top + 1.5, (0.0, vcas_link))
     for sign, bias_end in zip((-1, 1), bias_ends):
         y = lower.attach("pbias", sign * trunks["pbias"])
         sheet.vwire("Metal4", sign * trunks["pbias"], bias_end, y, 0.6)
@@ -631,8 +718,12 @@ def draw_limiter(db, schematic):
     sheet.via(0.0, TAIL_BASE_BUS, "Metal3", "Metal5")
     sheet.via(0.0, y, "Metal3", "Metal5")
 
-    # Ports of the bias band, and the substrate tie of gnd
-    port = min(left, -trunks["gnd"]) - 2.5
+    band_ports(sheet, lower, upper, min(left, -trunks["gnd"]) - 2.5)
+    return sheet
+
+
+def band_ports(sheet, lower, upper, port):
+    """Ports of the bias band at its left end, with the substrate tie of gnd, and the band's tracks."""
     for channel, net in ((upper, "vcc"), (lower, "ibias")):
         y = channel.attach(net, port)
         sheet.via(port, y, "Metal1", "Metal3", columns=2, rows=2)
@@ -643,19 +734,371 @@ def draw_limiter(db, schematic):
     sheet.label("gnd", port + 0.25, y + 0.25)
     lower.draw()
     upper.draw()
+
+
+def family(schematic, prefix):
+    """Instances named prefix and one more letter or number, in order."""
+    names = [name for name in schematic if name.startswith(prefix) and name[len(prefix):].isalnum()
+             and len(name) > len(prefix)]
+    return sorted(names, key=lambda name: (len(name), name))
+
+
+def degeneration(sheet, emitter):
+    """The resistor of the schematic on a lower-pair emitter, and its other net."""
+    for name, (model, nets, sizes) in sheet.schematic.items():
+        if model in ("rppd", "rsil") and emitter in nets[:2]:
+            return name, nets[1] if nets[0] == emitter else nets[0]
+    sys.exit(f"draw.py: no resistor of the schematic sits on the emitter net {emitter}")
+
+
+def quad_half(sheet, sign, quad_pattern, lower_pattern, tail_pin, trunks, names):
+    """One half of the core, from the tail rail out: degeneration resistors, lower pair and quad.
+    sign 1 draws the top half, -1 the bottom half mirrored."""
+    slots = quad_pattern.split()
+    if len(slots) != len(lower_pattern.split()):
+        sys.exit("draw.py: the quad and lower-pair rows have different lengths")
+    xs = [(k - (len(slots) - 1) / 2) * PAIR_PITCH for k in range(len(slots))]
+    outer = max(abs(x) for x in xs)
+    flip = sign < 0
+    lower_y = None
+
+    # Resistors on the rail, with their lower-pair units and the units' bases
+    resistors, lower = [], []
+    for x, kind in zip(xs, lower_pattern.split()):
+        if kind == "d":
+            lower.append((kind, None))
+            continue
+        name = next(names[LOWER_UNITS[kind]])
+        emitter = sheet.schematic[name][1][2]
+        resistor_name, rail_net = degeneration(sheet, emitter)
+        if sign > 0:
+            resistor = Resistor(sheet, resistor_name, x, low=tail_pin)
+            pin, rail_pin = resistor.high, resistor.low
+        else:
+            resistor = Resistor(sheet, resistor_name, x, high=tail_pin)
+            pin, rail_pin = resistor.low, resistor.high
+        resistors.append((resistor, rail_pin, rail_net))
+        if lower_y is None:
+            lower_y = snap(pin.center().y + sign * LOWER_OVER_RESISTOR)
+        unit = Npn(sheet, name, x, lower_y, flip=flip)
+        lower.append((kind, unit))
+
+        # Take the emitter down the pad's left edge to its resistor, and name the net for probes
+        edge = unit.e.bottom if sign > 0 else unit.e.top
+        sheet.box("Metal2", unit.e.left, edge, unit.e.left + 0.6, pin.center().y)
+        sheet.via(unit.e.left + 0.3, pin.center().y, "Metal1", "Metal2")
+        sheet.name(emitter, pin.center().x + 0.5, pin.center().y)
+
+    # Tail rail across the resistors' other pins
+    nets = {net for _, _, net in resistors}
+    if len(nets) != 1:
+        sys.exit(f"draw.py: the lower pair's resistors return to {sorted(nets)}, not to one tail")
+    pins = [pin for _, pin, _ in resistors]
+    away = -sign * 0.2
+    sheet.box("Metal1", pins[0].left, min(pins[0].bottom, pins[0].top) + min(away, 0),
+              pins[-1].right, max(pins[0].bottom, pins[0].top) + max(away, 0))
+
+    # Lower-pair dummies, tied away from the quad
+    rf_near, rf_far = lower_y - sign * NEAR_TRACK, lower_y - sign * (NEAR_TRACK + ROW_TRACK)
+    for x, (kind, unit) in zip(xs, lower):
+        if kind == "d":
+            unit = Npn(sheet, next(names[LOWER_UNITS["d"]], None), x, lower_y, nx=1, flip=flip)
+            tie = lower_y - sign * DUMMY_TIE
+            sheet.ptap(x, tie)
+            unit.short(tie)
+
+    # Lower-pair bases on straight tracks from each side's trunk, p on the near track in the top half and
+    # on the far one in the bottom half. The mirror exchanges rfp and rfn, so no crossing is needed.
+    rf = {}
+    for kind, unit in lower:
+        if kind != "d":
+            rf.setdefault(unit.nets[1], []).append(unit)
+    rf_left = p_side(rf, "rf")
+    for net, units in rf.items():
+        track = rf_near if (net == rf_left) == (sign > 0) else rf_far
+        side = -1 if net == rf_left else 1
+        for unit in units:
+            unit.base_stub(track, dx=unit.e.right - 0.3 - unit.x)
+        stubs = [unit.e.right - 0.3 for unit in units]
+        end = min(stubs) if side > 0 else max(stubs)
+        sheet.hwire("Metal3", track, side * (trunks["rf"] + 0.3), end - side * 0.2, 0.3)
+        sheet.via(side * trunks["rf"], track, "Metal3", "Metal4")
+
+    # Quad units over the lower pair
+    quad_y = lower_y + sign * QUAD_OVER_LOWER
+    lo_near, lo_far = quad_y - sign * NEAR_TRACK, quad_y - sign * (NEAR_TRACK + ROW_TRACK)
+    c_near, c_far = quad_y + sign * COLLECTOR_TRACK, quad_y + sign * (COLLECTOR_TRACK + ROW_TRACK)
+    quad = []
+    for x, kind in zip(xs, slots):
+        unit = Npn(sheet, next(names[QUAD_UNITS[kind]], None), x, quad_y, nx=1, flip=flip)
+        if kind == "d":
+            tie = quad_y + sign * DUMMY_TIE
+            sheet.ptap(x, tie)
+            unit.short(tie)
+        else:
+            quad.append(unit)
+
+    # Quad emitters straight down to the collectors of the lower pair, joined on two tracks
+    emitter_nets = list(dict.fromkeys(unit.nets[2] for unit in quad))
+    emitter_track = {net: quad_y - sign * offset for net, offset in zip(emitter_nets, EMITTER_TRACKS)}
+    spans = {net: [] for net in emitter_nets}
+    for unit in quad:
+        below = next(other for kind, other in lower if other is not None and other.x == unit.x)
+        if below.nets[0] != unit.nets[2]:
+            sys.exit(f"draw.py: the quad unit at x = {unit.x} feeds {unit.nets[2]}, but the lower-pair unit under it "
+                     f"collects {below.nets[0]}")
+        edge = unit.e.bottom if sign > 0 else unit.e.top
+        sheet.vwire("Metal2", unit.emitter_x(), edge, below.c.center().y, 0.3)
+        sheet.via(unit.emitter_x(), below.c.center().y, "Metal1", "Metal2")
+        net = unit.nets[2]
+        sheet.via(unit.emitter_x(), emitter_track[net], "Metal2", "Metal4")
+        spans[net].append(unit.emitter_x())
+    for net, xs_net in spans.items():
+        sheet.hwire("Metal4", emitter_track[net], min(xs_net) - 0.2, max(xs_net) + 0.2, 0.3)
+
+    # Quad bases and collectors on crossed track pairs, p from the left
+    for terminal, near, far, trunk in ((1, lo_near, lo_far, "lo"), (0, c_near, c_far, "c")):
+        groups = {}
+        for unit in quad:
+            groups.setdefault(unit.nets[terminal], []).append(unit)
+        left = p_side(groups, trunk)
+        for net, units in groups.items():
+            for unit in units:
+                track = near if (net == left) == (unit.x < 0) else far
+                if terminal == 0:
+                    unit.collector_stub(track)
+                else:
+                    unit.base_stub(track, dx=-0.6)
+        crossed_tracks(sheet, near, far, outer, trunks[trunk])
+
+    # Shield the collector tracks from the LO tracks on the other side of the row. Both pairs cross at
+    # the axis, so each output lies nearer the LO net of its own side.
+    shield = quad_y + sign * SHIELD_TRACK
+    sheet.hwire("Metal3", shield, -trunks["gnd"] - 0.3, trunks["gnd"] + 0.3, 0.3)
+    for side in (-1, 1):
+        sheet.via(side * trunks["gnd"], shield, "Metal3", "Metal4")
+
+    return {"lower_y": lower_y, "quad_y": quad_y, "emitter_track": emitter_track, "spans": spans,
+            "c_near": c_near, "c_far": c_far, "lo_near": lo_near, "rf_tracks": (rf_near, rf_far), "outer": outer}
+
+
+def p_side(groups, what):
+    """Of a pair of nets, the one of the p side, which takes the left trunk."""
+    nets = sorted(groups)
+    if len(nets) != 2:
+        sys.exit(f"draw.py: the {what} tracks carry {nets}, not one pair")
+    left = [net for net in nets if net.endswith("p")]
+    if len(left) != 1:
+        sys.exit(f"draw.py: the {what} pair {nets} has no single p side")
+    return left[0]
+
+
+def edge_network(sheet, sign, trunks, axis):
+    """The CR and RC port networks of one side (sign -1 left for p, 1 right for n), centred on axis."""
+    side = "p" if sign < 0 else "n"
+    nets = {"lo": "lo" + side, "rf": "rf" + side, "rfx": "rfx" + side, "in": "in" + side,
+            "qbias": "qbias", "ibias": "ibias", "gnd": "gnd"}
+    inner = max(trunks.values()) + 2.0
+    widest = max(sheet.schematic[name + side][2]["w"] for name, _ in EDGE_CAPACITORS)
+    height = sum(sheet.schematic[name + side][2]["l"] for name, _ in EDGE_CAPACITORS) + PLATE_GAP * (len(EDGE_CAPACITORS) - 1)
+
+    # Capacitor column, top first, against the trunks
+    caps, y = {}, axis + height / 2
+    for name, plates in EDGE_CAPACITORS:
+        model, cap_nets, sizes = sheet.schematic[name + side]
+        for plate, net in zip(("top", "bottom"), cap_nets[:2]):
+            if net != nets[plates[plate]]:
+                sys.exit(f"draw.py: {name + side} has {net} on its {plate} plate, not {nets[plates[plate]]}")
+        y -= sizes["l"]
+        x = -inner - sizes["w"] if sign < 0 else inner
+        caps[name] = Capacitor(sheet, name + side, x, y)
+        y -= PLATE_GAP
+
+    # Plates that reach a trunk, bottom plates on Metal5 and top plates on TopMetal1
+    reach = []
+    for name, plates in EDGE_CAPACITORS:
+        cap = caps[name]
+        middle = snap(cap.mim.center().y)
+        near_edge = cap.mim.right if sign < 0 else cap.mim.left
+        if plates["bottom"] in trunks:
+            y = middle - (1.5 if plates["top"] in trunks else 0.0)
+            sheet.hwire("Metal5", y, near_edge + sign * 1.0, sign * trunks[plates["bottom"]], 1.0)
+            sheet.via(sign * trunks[plates["bottom"]], y, "Metal4", "Metal5")
+            reach.append((plates["bottom"], y))
+        if plates["top"] in trunks:
+            y = middle + 1.5
+            sheet.hwire("TopMetal1", y, near_edge + sign * 1.0, sign * trunks[plates["top"]], 1.64)
+            sheet.via(sign * trunks[plates["top"]], y, "Metal4", "TopMetal1")
+            reach.append((plates["top"], y))
+
+    # Resistor column outside the capacitors, each beside its capacitor
+    outer_edge = -inner - widest if sign < 0 else inner + widest
+    column = outer_edge + sign * (BAND_GAP + max(sheet.schematic[name + side][2]["w"] for name, *_ in EDGE_RESISTORS) / 2 + 0.2)
+    pins = {}
+    for name, beside, low, high in EDGE_RESISTORS:
+        model, resistor_nets, sizes = sheet.schematic[name + side]
+        if {nets[low], nets[high]} != set(resistor_nets[:2]):
+            sys.exit(f"draw.py: {name + side} joins {resistor_nets[:2]} in the schematic, not {nets[low]} and {nets[high]}")
+        middle = caps[beside].mim.center().y
+        resistor = Resistor(sheet, name + side, column, low=middle - pin_pitch(sheet, name + side) / 2)
+        for pin, net in ((resistor.low, low), (resistor.high, high)):
+            pins[net, name] = pin
+            if net in trunks:
+                # Take the pin's inner end to its trunk on Metal3
+                end = pin.right - 0.3 if sign < 0 else pin.left + 0.3
+                y = pin.center().y
+                sheet.via(end, y, "Metal1", "Metal3")
+                sheet.hwire("Metal3", y, end, sign * trunks[net], 0.4)
+                sheet.via(sign * trunks[net], y, "Metal3", "Metal4")
+                reach.append((net, y))
+
+    # Join the divider's top plate to its resistor, and the input to the high-pass
+    pin = pins["rfx", "xrrf"]
+    end = pin.right - 0.5 if sign < 0 else pin.left + 0.5
+    sheet.via(end, pin.center().y, "Metal1", "TopMetal1")
+    cap = caps["xcdiv"]
+    sheet.hwire("TopMetal1", pin.center().y, end, cap.mim.center().x, 1.64)
+    pin = pins["in", "xrrf"]
+    end = pin.left + 0.5 if sign < 0 else pin.right - 0.5
+    sheet.via(end, pin.center().y, "Metal1", "TopMetal1")
+    sheet.label("in" + side, pin.center().x, pin.center().y)
+    cap = caps["xclo"]
+    port = outer_edge + sign * (2 * BAND_GAP + max(sheet.schematic[name + side][2]["w"] for name, *_ in EDGE_RESISTORS) + 1.5)
+    sheet.vwire("TopMetal1", port, pin.center().y - 0.82, cap.mim.center().y + 0.82, 1.64)
+    sheet.hwire("TopMetal1", pin.center().y, end, port, 1.64)
+    sheet.hwire("TopMetal1", cap.mim.center().y, cap.mim.center().x, port, 1.64)
+    return reach
+
+
+def draw_squarer(db, schematic):
+    sheet = Sheet(db, "cedrim_sq", schematic)
+    names = {prefix: iter(family(schematic, prefix)) for prefix in
+             list(QUAD_UNITS.values()) + list(LOWER_UNITS.values())}
+    edge = len(QUAD_ROWS[0].split()) / 2 * PAIR_PITCH + 0.2
+    # Keep the quiet trunks between the collector and LO trunks. The LO trunk of one side couples to that
+    # side's output only, which leaks the fundamental.
+    trunks = {net: snap(edge + 0.9 + 1.2 * k) for k, net in enumerate(("c", "gnd", "qbias", "lo", "ibias", "rf"))}
+
+    # Tail row, its ground rail and the axis of the two halves
+    rail_top = snap(TAIL_RESISTOR - pin_pitch(sheet, "xrt1") + 0.15)
+    rail_bottom = rail_top - 1.3
+    rail = snap((rail_bottom + rail_top) / 2)
+    tail_cell = sheet.pcell("npn13G2", {"Nx": int(schematic["xqt1"][2].get("nx", 1))})
+    model, _, sizes = schematic[family(schematic, "xrlp")[0]]
+    resistor_cell = sheet.pcell(model, {"w": f"{sizes['w']:g}u", "l": f"{sizes['l']:g}u"})
+    low_pin = sheet.shapes(resistor_cell, "Metal1.pin", db.DTrans())[0]
+    below_pin = low_pin.center().y - resistor_cell.dbbox().bottom
+    top_pin = snap(tail_cell.dbbox().top + ROW_CLEARANCE + below_pin)
+    bottom_pin = snap(rail_bottom - ROW_CLEARANCE - 0.6 - below_pin)
+    axis = snap((top_pin + bottom_pin) / 2)
+    halves = [quad_half(sheet, sign, quad, lower, pin, trunks, names)
+              for sign, quad, lower, pin in zip((1, -1), QUAD_ROWS, LOWER_ROWS, (top_pin, bottom_pin))]
+    tail_row(sheet, 0.0, (top_pin, bottom_pin), joined="Metal1", tie=rail, named=True)
+    sheet.box("Metal1", -trunks["gnd"] - 0.35, rail_bottom, trunks["gnd"] + 0.35, rail_top)
+    for sign in (-1, 1):
+        for x in (26.0, 32.0):
+            sheet.ptap(sign * x, rail)
+        sheet.via(sign * trunks["gnd"], rail, "Metal1", "Metal4", columns=2)
+
+    # Join each emitter net's two halves on Metal5, one each side of the axis
+    top, bottom = halves
+    for k, net in enumerate(top["emitter_track"]):
+        x = (-1 if k == 0 else 1) * PAIR_PITCH
+        for half in halves:
+            if not min(half["spans"][net]) < x < max(half["spans"][net]):
+                sys.exit(f"draw.py: the link of {net} at x = {x} misses its track")
+            sheet.via(x, half["emitter_track"][net], "Metal4", "Metal5")
+        sheet.vwire("Metal5", x, bottom["emitter_track"][net], top["emitter_track"][net], 0.4)
+
+    # Port networks at both edges, and the heights that each trunk must reach
+    reach = {(sign, net): [] for sign in (-1, 1) for net in trunks}
+    for sign in (-1, 1):
+        for net, key in (("c", "c_near"), ("lo", "lo_near")):
+            reach[sign, net] += [bottom[key], top[key]]
+        reach[sign, "rf"] += list(bottom["rf_tracks"]) + list(top["rf_tracks"])
+        reach[sign, "gnd"] += [rail, top["quad_y"] + SHIELD_TRACK, bottom["quad_y"] - SHIELD_TRACK]
+        for net, y in edge_network(sheet, sign, trunks, axis):
+            reach[sign, net].append(y)
+
+    # Load between its dummies, above the top collector tracks
+    model, nets, sizes = schematic["xrload"]
+    pitch = sizes["w"] + 1.0
+    y = top["c_far"] + 1.5
+    load = None
+    for k, kind in enumerate(LOAD_STACK.split()):
+        y += sizes["w"]
+        if kind == "d":
+            # Join the dummy's pins under or over it, on the side away from the load, and tie them down
+            dummy = LyingResistor(sheet, None, -sizes["l"] / 2, y, model=model, w=sizes["w"], l=sizes["l"])
+            bar = dummy.bottom - 0.8 if k < LOAD_STACK.split().index("r") else dummy.top + 0.8
+            for sign, pin in ((-1, dummy.left), (1, dummy.right)):
+                x = pin.center().x + sign * 1.5
+                sheet.box("Metal1", min(x, pin.left), pin.bottom, max(x, pin.right), pin.top)
+                sheet.box("Metal1", x - 0.3, min(bar, pin.bottom), x, max(bar, pin.top))
+                sheet.ptap(x + sign * 0.4, pin.center().y)
+            sheet.hwire("Metal1", bar, dummy.left.center().x - 1.8, dummy.right.center().x + 1.8, 0.3)
+        else:
+            load = LyingResistor(sheet, "xrload", -sizes["l"] / 2, y)
+        y += pitch - sizes["w"]
+    load_top = y
+    for pin, net, sign in ((load.left, load.nets[0], -1), (load.right, load.nets[1], 1)):
+        x = pin.center().x + sign * 0.75
+        y = pin.center().y
+        sheet.box("Metal1", min(x - 0.15, pin.left), y - 0.15, max(x + 0.15, pin.right), y + 0.15)
+        sheet.via(x, y, "Metal1", "Metal2")
+        stub(sheet, x, y, top["c_near"])
+        sheet.label(net, pin.center().x, y)
+
+    # Tap capacitor on the axis, and the drop resistor above it
+    model, nets, sizes = schematic["xctap"]
+    tap = Capacitor(sheet, "xctap", -sizes["w"] / 2, load_top + 1.5)
+    for sign in (-1, 1):
+        y = snap(tap.mim.center().y)
+        sheet.hwire("Metal5", y, sign * (tap.plate.right - 1.0), sign * trunks["gnd"], 2.0)
+        sheet.via(sign * trunks["gnd"], y, "Metal4", "Metal5", columns=2)
+        reach[sign, "gnd"].append(y)
+    drop = Resistor(sheet, "xrdrop", 0.0, low=tap.plate.top + 1.5)
+    for sign in (-1, 1):
+        sheet.via(sign * 4.0, drop.low.center().y, "Metal1", "TopMetal1", columns=2)
+        sheet.vwire("TopMetal1", sign * 4.0, tap.top.top - 1.0, drop.low.center().y, 2.0)
+    sheet.label(drop.nets[1] if drop.nets[0] == "vcc" else drop.nets[0], -2.0, drop.low.center().y)
+
+    # Bias band above, with its trunks and the drop resistor's supply
+    lower, upper, left = band(sheet, drop.high.top + 2.5, (0.0, -6.0, 6.0), SQUARER_BAND, SQUARER_STACK,
+                              ("gnd", "qbias", "ibias", "bus", "vcc"))
+    for sign in (-1, 1):
+        for net in ("qbias", "ibias", "gnd"):
+            y = lower.attach(net, sign * trunks[net])
+            sheet.via(sign * trunks[net], y, "Metal3", "Metal4")
+            reach[sign, net].append(y)
+        for net in trunks:
+            sheet.vwire("Metal4", sign * trunks[net], min(reach[sign, net]), max(reach[sign, net]), 0.6)
+        y = lower.attach("vcc", sign * 6.0)
+        sheet.via(sign * 6.0, drop.high.center().y, "Metal1", "Metal2")
+        stub(sheet, sign * 6.0, drop.high.center().y, y)
+    # Take the bus under the tap capacitor on Metal4, because the capacitor's bottom plate is Metal5
+    y = lower.attach("bus", 0.0)
+    sheet.via(0.0, y, "Metal3", "Metal4")
+    turn = snap(tap.plate.bottom - 1.0)
+    sheet.vwire("Metal4", 0.0, turn, y, 1.0)
+    sheet.via(0.0, turn, "Metal4", "Metal5")
+    sheet.vwire("Metal5", 0.0, TAIL_BASE_BUS, turn, 1.0)
+    sheet.via(0.0, TAIL_BASE_BUS, "Metal3", "Metal5")
+    band_ports(sheet, lower, upper, min(left, -max(trunks.values())) - 2.5)
     return sheet
 
 
 def main():
     db = load_klayout()
-    schematic = read_schematic(ROOT / "cells" / "cedrim_lim.spice", "cedrim_lim")
     OUT.mkdir(parents=True, exist_ok=True)
-    sheet = draw_limiter(db, schematic)
-    missing = sorted(set(schematic) - sheet.placed)
-    if missing:
-        sys.exit(f"draw.py: not placed: {' '.join(missing)}")
-    sheet.layout.write(str(OUT / "cedrim_lim.gds"))
-    print(f"draw.py: wrote {OUT / 'cedrim_lim.gds'}")
+    for cell, draw in (("cedrim_lim", draw_limiter), ("cedrim_sq", draw_squarer)):
+        schematic = read_schematic(ROOT / "cells" / f"{cell}.spice", cell)
+        sheet = draw(db, schematic)
+        missing = sorted(set(schematic) - sheet.placed)
+        if missing:
+            sys.exit(f"draw.py: {cell} has no place for {' '.join(missing)}")
+        sheet.layout.write(str(OUT / f"{cell}.gds"))
+        print(f"draw.py: wrote {OUT / f'{cell}.gds'}")
 
 
 if __name__ == "__main__":

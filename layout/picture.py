@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["cedrim_lim"]
-WIDTH = 900
+CELLS = ["cedrim_lim", "cedrim_sq"]
+SIZE = 900
 
 
 def main():
@@ -41,13 +41,18 @@ def main():
             node = layer.current()
             if node.source_layer in (63, 51, 52, 26) or node.source_datatype in (2, 25):
                 node.visible = False
+            # Draw the MIM and the plate metals hollow, because their fill makes the picture far larger
+            if node.source_layer in (36, 67, 126) and node.source_datatype == 0:
+                node.dither_pattern = 1
             layer.next()
 
         box = view.active_cellview().cell.dbbox()
         view.zoom_box(box.enlarged(db.DVector(2, 2)))
-        height = int(WIDTH * (box.height() + 4) / (box.width() + 4))
+        # Fit the longer side to SIZE pixels
+        ratio = (box.height() + 4) / (box.width() + 4)
+        width, height = (SIZE, int(SIZE * ratio)) if ratio <= 1 else (int(SIZE / ratio), SIZE)
         target = ROOT / "doc" / f"{cell}.png"
-        view.save_image(str(target), WIDTH, height)
+        view.save_image(str(target), width, height)
         print(f"picture.py: wrote {target}")
 
 

@@ -53,3 +53,100 @@ def test_pair_rows_mirror_into_the_other_side():
 def test_unbalanced_row_is_caught():
     slots = "d a a a b b b b a d".split()
     assert centroid(slots, "a")[0] != centroid(slots, "b")[0]
+
+
+# Squarer
+
+QUAD_SWAP = {"1": "4", "2": "3", "3": "2", "4": "1", "d": "d"}
+PAIR_SWAP = {"a": "b", "b": "a", "d": "d"}
+
+
+def squarer():
+    return draw.read_schematic(ROOT / "cells" / "cedrim_sq.spice", "cedrim_sq")
+
+
+def test_quad_devices_share_the_centre():
+    rows = [pattern.split() for pattern in draw.QUAD_ROWS]
+    middle = (len(rows[0]) - 1) / 2
+    for kind in "1234":
+        spots = [centroid(slots, kind) for slots in rows]
+        assert sum(count for _, count in spots) == 4
+        assert sum(place * count for place, count in spots) / 4 == pytest.approx(middle)
+    assert all(slots[0] == slots[-1] == "d" for slots in rows)
+
+
+def test_quad_rows_are_cross_coupled():
+    first, second = (pattern.split() for pattern in draw.QUAD_ROWS)
+    assert second == list(reversed(first))
+    for k, slot in enumerate(first[1:-1], start=1):
+        assert second[k] != slot
+
+
+def test_quad_rows_mirror_into_the_other_output():
+    # Left to right, 1 and 4 change places, as do 2 and 3, which exchanges outp with outn and qep with qen
+    for pattern in draw.QUAD_ROWS:
+        slots = pattern.split()
+        assert [QUAD_SWAP[slot] for slot in reversed(slots)] == slots
+
+
+def test_lower_pair_shares_the_centre_and_mirrors():
+    rows = [pattern.split() for pattern in draw.LOWER_ROWS]
+    middle = (len(rows[0]) - 1) / 2
+    for kind in "ab":
+        spots = [centroid(slots, kind) for slots in rows]
+        assert sum(count for _, count in spots) == 8
+        assert sum(place * count for place, count in spots) / 8 == pytest.approx(middle)
+    for slots in rows:
+        assert [PAIR_SWAP[slot] for slot in reversed(slots)] == slots
+    assert rows[1] == [PAIR_SWAP[slot] for slot in rows[0]]
+
+
+def test_quad_emitters_land_on_their_own_lower_pair():
+    devices = squarer()
+    for quad, lower in zip(draw.QUAD_ROWS, draw.LOWER_ROWS):
+        assert len(quad.split()) == len(lower.split())
+        for digit, kind in zip(quad.split(), lower.split()):
+            assert (digit == "d") == (kind == "d")
+            if digit == "d":
+                continue
+            emitter = devices[draw.family(devices, draw.QUAD_UNITS[digit])[0]][1][2]
+            collector = devices[draw.family(devices, draw.LOWER_UNITS[kind])[0]][1][0]
+            assert emitter == collector
+
+
+def test_quad_and_lower_families_fill_the_rows():
+    devices = squarer()
+    for rows, units in ((draw.QUAD_ROWS, draw.QUAD_UNITS), (draw.LOWER_ROWS, draw.LOWER_UNITS)):
+        slots = " ".join(rows).split()
+        for kind, prefix in units.items():
+            if kind != "d":
+                assert len(draw.family(devices, prefix)) == slots.count(kind)
+
+
+def test_tail_and_load_are_symmetric():
+    for pattern in (draw.TAIL_ROW, draw.LOAD_STACK):
+        slots = pattern.split()
+        assert slots == list(reversed(slots))
+
+
+def test_port_networks_match_side_to_side():
+    devices = squarer()
+    names = [name for name, _ in draw.EDGE_CAPACITORS] + [entry[0] for entry in draw.EDGE_RESISTORS]
+    for name in names:
+        p_model, _, p_sizes = devices[name + "p"]
+        n_model, _, n_sizes = devices[name + "n"]
+        assert p_model == n_model
+        assert p_sizes == n_sizes
+
+
+def test_family_keeps_numeric_order():
+    devices = {name: ("npn13G2", [], {}) for name in ("xqlp10", "xqlp2", "xqlp1", "xqld1", "xqlpx")}
+    assert draw.family(devices, "xqlp") == ["xqlp1", "xqlp2", "xqlpx", "xqlp10"]
+
+
+def test_unbalanced_quad_rows_are_caught():
+    rows = [pattern.split() for pattern in ("d 1 2 3 4 1 2 3 4 d", "d 1 2 3 4 1 2 3 4 d")]
+    places = {kind: sum(centroid(slots, kind)[0] for slots in rows) / 2 for kind in "14"}
+    assert places["1"] != places["4"]
+    slots = "d 1 2 3 4 4 3 2 1 d".split()
+    assert [QUAD_SWAP[slot] for slot in reversed(slots)] != slots
