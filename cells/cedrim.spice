@@ -7,7 +7,7 @@ xref vcc gnd ibal ilim isq ibuf cedrim_ref
 
 * Input balun
 xbal vcc gnd rfin bal_p bal_n bal_load ibal cedrim_bal
-xcoil_bal bal_load vcc coil l=550p fq=21g
+xcoil_bal bal_load vcc coil l=250p fq=21g
 
 * Limiter
 xlim vcc gnd bal_p bal_n lim_p lim_n lim_loadp lim_loadn ilim cedrim_lim

@@ -3,12 +3,12 @@
 .subckt cedrim_lim vcc gnd inp inn outp outn loadp loadn ibias
 
 * Input coupling and bias
-* 489 fF against about 140 fF at each base, so the base keeps 78% of the drive
-xcinp inp bp cap_cmim w=18u l=18u
-xcinn inn bn cap_cmim w=18u l=18u
-* 1 kohm, 0.63 ns with the coupling and base capacitance
-xrbp pbias bp gnd rppd w=2u l=7.4u
-xrbn pbias bn gnd rppd w=2u l=7.4u
+* 1.3 pF against about 140 fF at each base, so the base keeps 90% of the drive
+xcinp inp bp cap_cmim w=29.5u l=29.5u
+xcinn inn bn cap_cmim w=29.5u l=29.5u
+* 700 ohm, 1 ns with the coupling and base capacitance
+xrbp pbias bp gnd rppd w=2u l=5.1u
+xrbn pbias bn gnd rppd w=2u l=5.1u
 
 * Pair bias replica
 * The replica is fed from vcc, not from the pin, so the pair's base current does not rob the master.

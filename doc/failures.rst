@@ -27,6 +27,24 @@ Second harmonic of the lead capacitor
 Headroom over the corners
    PTAT drops in the bias chain moved the cascode base by 0.45 V, so the CE reached 1.66 to 1.87 V at fast_cold and the follower tail fell to 0.36 V at slow_hot. The chain top is one Vbe below vcc and the CE has a bypassed 0.2 V drop under its emitter.
 
+Limiter input current at 2f
+   Each limiter pair device draws a 2f common-mode current through its base-emitter capacitance, because the pair's emitters follow the larger base. Loaded by the limiter, the balun's CE output and its follower were 50 to 80 ohm apart from 26 to 42 GHz, so that current became -20.2 dBc of differential 2f at the limiter's bases at fast_cold 13 GHz (balun block bench). The limiter kept it as duty-cycle error and the squarer turned it into f and 3f, so hd1 was 29.6 dBc and hd3 19.8 dBc in the tran run there. An emitter follower of the CC follower's size and current now follows the CE stage. The two outputs are within 7 ohm of each other, the 2f at the bases is -41.8 dBc, and the tran run gives 63.0 dBc of hd1 and 52.9 dBc of hd3 at fast_cold 13 GHz.
+
+Peaking coil without the limiter's capacitance
+   Once the follower took the limiter off the CE node, the 550 pH coil gave 7.2 dB of imbalance at slow_hot 21 GHz (AC), and the CE side led by 28 degrees at fast_cold 13 GHz, because the coil's zero and the 38 fF lead across the degeneration were no longer offset by the limiter's capacitance. The coil is 250 pH and the lead capacitor is gone.
+
+rsil load over temperature
+   With an rsil load over rppd degeneration, the CE gain rose about 2.5 dB from slow_cold to slow_hot and gave 4.8 dB of imbalance at slow_hot 13 GHz (AC). Degeneration in rsil made the gain track, but the output pole still moved with the load, and the CE side's phase at 21 GHz spread by 48 degrees over the corners. Load and degeneration are both rppd now, and the balun's phase error stays within 14.5 degrees at every corner and tone of the tran run.
+
+Drive into the limiter
+   The limiter's 489 fF coupling against its 140 fF base passed 78% of the drive, and the two Nx=2 followers lost a further 25% into the limiter at slow_hot 21 GHz, where the base resistance mattered more than the current (30% more current gave 2%, Nx=4 at the same current 11%). The followers are Nx=4, the coupling is 1.3 pF (90%) with 700 ohm of base bias, the termination is 68 ohm and the CE load 93 ohm. The least drive at the bases is 202.3 mV, at slow_hot 21 GHz, and the return loss there is 12.3 dB.
+
+Follower tail at a crossed corner
+   With 150 ohm of PTAT drop in its collector, the CE-side follower's tail reached 1.587 V at the slow-HBT, low-resistance, cold, high-supply crossed corner. 170 ohm gives 1.53 V there, and leaves 0.78 V at slow_hot and 0.46 V at the fast-HBT, high-resistance, hot, low-supply crossed corner.
+
+Balun 2f at 21 GHz (open)
+   The differential 2f at the limiter's bases was -31.6 to -33.6 dBc at 21 GHz, and -34.7 dBc into a linear stand-in of the limiter at slow_hot, so most of it was the balun's own distortion. More follower current (4.3 and 5.3 mA) and 0.9 dB less imbalance moved it by 1 dB or less, and Nx=2 followers gave up to 3 dB at a cost of 0.8 dB of drive. The CC tail's collector capacitance sits on its output, while the CE side's tail hides behind its collector drop. 40 fF of cap_cmim on the CE follower's output stands in for it and brings the 2f at 21 GHz to -35.1 to -40.6 dBc, which raised hd1 at tt 21 GHz from 39.3 to 51.0 dBc. The leak budget's -50 dBc is not met at any tone.
+
 Limiter and squarer
 -------------------
 
@@ -78,9 +96,6 @@ Unloaded load copy
 Buffer common mode with two coils
    With a separate coil on each buffer load the common-mode load was larger than the differential one, which is shunted by the 100 ohm load. Output common mode was 18.1 dB below each side's signal and the phase error 13.3 degrees at tt 21 GHz. A centre-tapped coil (162 pH a half, k = 0.6) gives 28.0 dB and 3.8 degrees there.
 
-Limiter input current at 2f (open)
-   Each limiter pair device draws a 2f common-mode current through its base-emitter capacitance, because the pair's emitters follow the larger base. The balun's CE output is about 100 ohm and its follower output far less, so that current appears as about -21 dBc of differential 2f at the limiter input, against -58 dBc with the limiter's input isolated from the balun. The limiter keeps the resulting duty-cycle error and the squarer turns it into f and 3f, which sets hd3 at 13 GHz (19.8 to 22.3 dBc) and hd1 at fast_cold. The fix is open and listed in signoff/pending.
-
 Testbenches
 -----------
 
@@ -92,6 +107,9 @@ DFT end samples
 
 Common-mode mu overwritten
    In the stability bench a later ``let`` overwrote the common-mode S12 and S22 with the differential ones, which made common-mode mu about 4 percent too good. Each run keeps its own names, and a cross-coupled test network was used to show it.
+
+Second transient in one deck
+   In the balun block bench a second transient failed its first time step at fast_cold with "Timestep too small" in the reference. Each tone now starts from ``reset``.
 
 Window start
    ngspice saves its first point a little after the start time of ``tran``, so the FFT window of the last nanosecond was not covered and the post script refused the run. The tran bench keeps data from 3.99 ns.
