@@ -27,8 +27,8 @@ xcoil_nextp nextloadp vccnext coil l=700p fq=17g
 xcoil_nextn nextloadn vccnext coil l=700p fq=17g
 
 * The next limiter's own load, so that its cascodes see their real swing
-xsqnext vccnext 0 nextp nextn sqnextp sqnextn sqnextloadp sqnextloadn isqnext cedrim_sq
-xcoil_sqnext sqnextloadp vccnext sqnextloadn coil_ct l=80p fq=34g k=0.6
+xsqnext vccnext 0 nextp nextn sqnextp sqnextn sqnexttap isqnext cedrim_sq
+xcoil_sqnext sqnextp sqnexttap sqnextn coil_ct l=130p fq=34g k=0.6
 
 .control
 ac lin 81 13g 21g

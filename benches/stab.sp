@@ -1,17 +1,18 @@
 Output buffer stability, mu factor from 1 to 200 GHz
 .include blocks/kit_tt.spice
 .include ../cells/coil.spice
+.include ../cells/cedrim_ref.spice
 .include ../cells/cedrim_buf.spice
 .option warn=1 maxwarns=1000
 .param vdd=3.3
 
 * Power and bias the buffer
 vcc vcc 0 {vdd}
-ibias 0 ibias dc 200u
+xref vcc 0 vcc vcc vcc ibias cedrim_ref
 
 * Place the buffer and its coils
 xbuf vcc 0 inp inn outp outn loadp loadn ibias cedrim_buf
-xcoil loadp vcc loadn coil_ct l=162p fq=34g k=0.6
+xcoil loadp vcc loadn coil_ct l=50p fq=34g k=0.6
 
 * Split each port into its modes, each side carrying the common mode plus or minus half the differential
 vdiff1 diff1 0 dc 0 ac 0

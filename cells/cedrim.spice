@@ -14,12 +14,12 @@ xlim vcc gnd bal_p bal_n lim_p lim_n lim_loadp lim_loadn ilim cedrim_lim
 xcoil_limp lim_loadp vcc coil l=700p fq=17g
 xcoil_limn lim_loadn vcc coil l=700p fq=17g
 
-* Squarer, centre-tapped load coil
-xsq vcc gnd lim_p lim_n sq_p sq_n sq_loadp sq_loadn isq cedrim_sq
-xcoil_sq sq_loadp vcc sq_loadn coil_ct l=80p fq=34g k=0.6
+* Squarer, centre-tapped load coil on the collectors
+xsq vcc gnd lim_p lim_n sq_p sq_n sq_tap isq cedrim_sq
+xcoil_sq sq_p sq_tap sq_n coil_ct l=130p fq=34g k=0.6
 
 * Output buffer
 xbuf vcc gnd sq_p sq_n outp outn buf_loadp buf_loadn ibuf cedrim_buf
-xcoil_buf buf_loadp vcc buf_loadn coil_ct l=162p fq=34g k=0.6
+xcoil_buf buf_loadp vcc buf_loadn coil_ct l=80p fq=34g k=0.6
 
 .ends cedrim

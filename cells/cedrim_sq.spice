@@ -1,47 +1,67 @@
 * Gilbert squarer
 
-.subckt cedrim_sq vcc gnd inp inn outp outn loadp loadn ibias
+.subckt cedrim_sq vcc gnd inp inn outp outn tap ibias
 
 * LO high-pass
-* 120 fF and 57 ohm against the quad's 50 fF put the corner at 16.5 GHz
+* 120 fF and 51 ohm against the quad's 50 fF put the corner at 19 GHz
 xclop inp lop cap_cmim w=8.9u l=8.9u
 xclon inn lon cap_cmim w=8.9u l=8.9u
-xrlop lop qbias gnd rppd w=6u l=1.05u
-xrlon lon qbias gnd rppd w=6u l=1.05u
+xrlop lop qbias gnd rppd w=6u l=0.9u
+xrlon lon qbias gnd rppd w=6u l=0.9u
 
 * Quad base bias
-* The divider returns to the lower pair's tail, not to gnd, so the quad base follows the PTAT stack
-* as well as 0.79 of vcc. Returned to gnd, it lets the lower pair pass 1.6 V at fast_cold.
-xrqt vcc qbias gnd rppd w=1u l=7.13u
-xrqb qbias tail gnd rppd w=1u l=27.2u
-* 387 fF, 0.58 ns with the divider
+* 0.88 of vcc. The lower pair's emitters sit one Vbe up, so a lower quad base squeezes the
+* lower pair at slow_cold, and a higher one the quad at slow_hot.
+xrqt vcc qbias gnd rppd w=1u l=3.6u
+xrqb qbias gnd gnd rppd w=1u l=29u
+* 387 fF, 0.34 ns with the divider
 xcqb qbias gnd cap_cmim w=16u l=16u
 
 * RF low-pass and divider
-* 204 ohm into the divider's 45 fF in series puts the corner near 16.5 GHz, as the LO's
-xrrfp inp rfxp gnd rppd w=4u l=2.87u
-xrrfn inn rfxn gnd rppd w=4u l=2.87u
+* 187 ohm into the divider's 45 fF in series puts the corner at 19 GHz, as the LO's
+xrrfp inp rfxp gnd rppd w=4u l=2.62u
+xrrfn inn rfxn gnd rppd w=4u l=2.62u
 * 152 fF over 48 fF plus the base's 17 fF passes 0.7 of the filtered swing
 xcdivp rfxp rfp cap_cmim w=10u l=10u
 xcdivn rfxn rfn cap_cmim w=10u l=10u
 xcbp rfp gnd cap_cmim w=5.6u l=5.6u
 xcbn rfn gnd cap_cmim w=5.6u l=5.6u
 * 2 kohm, 0.43 ns with the divider
-xrbp ibias rfp gnd rppd w=1u l=7.6u
-xrbn ibias rfn gnd rppd w=1u l=7.6u
+xrbp lowerbias rfp gnd rppd w=1u l=7.6u
+xrbn lowerbias rfn gnd rppd w=1u l=7.6u
 
-* Master and lower-pair bias
-* The pin sits one Vbe above a PTAT drop of 0.78 V in rppd, and the lower pair copies it to its emitters.
-* The lower pair and the tail take their base current from the pin, 8% of it at 27 C.
-xrlvl ibias cm gnd rppd w=1u l=12.2u
-* one unit at 185 uA, 0.19 V of degeneration
-xqm cm cm em gnd npn13G2 Nx=1
-xrm em gnd gnd rppd w=2u l=7.4u
-* 97 fF filters the pin, 0.3 ns
+* Lower-pair bias replica
+* The replica is fed from vcc, not from the pin, so the lower pair's base current does not rob the master.
+* 450 uA keeps the droop from that base current near 35 mV.
+xrsup vcc lowerbias gnd rppd w=1u l=12u
+* one unit, one Vbe below the lower pair's bases
+xqrep lowerbias lowerbias replica gnd npn13G2 Nx=1
+* 2.25 kohm, 1.0 V at 27 C, so the lower pair's emitters sit near 0.99 V
+xrrep replica gnd gnd rppd w=1u l=8.5u
+* 152 fF, 0.2 ns with the replica
+xcpb lowerbias gnd cap_cmim w=10u l=10u
+
+* Master and helper
+* The helper feeds the tail and master bases from vcc, so the pin current reaches the master whole.
+* 2 kohm keeps the master's Vce under 1.6 V at fast_cold
+xrmc ibias mc gnd rppd w=1u l=7.4u
+* one unit at 200 uA, 0.13 V of degeneration
+xqm mc bus em gnd npn13G2 Nx=1
+xrm em gnd gnd rppd w=2u l=4.6u
+* a diode and 1.5 kohm hold the helper's Vce at 1.1 to 1.5 V
+xqhd vcc vcc hd gnd npn13G2 Nx=1
+xrhc hd hc gnd rppd w=1u l=5.6u
+* one unit, it carries the pull-down and the tail's base current
+xqh hc ibias bus gnd npn13G2 Nx=1
+* 110 uA of pull-down keeps the helper conducting
+xrpd bus gnd gnd rppd w=1u l=36u
+* 490 fF holds the tail bases
+xcbus bus gnd cap_cmim w=18u l=18u
+* 97 fF filters the pin
 xclp ibias gnd cap_cmim w=8u l=8u
 
 * Quad
-* 4 units a device, up to 0.75 mA each, for 2.2 mV of Vbe offset sigma a device
+* 4 units a device, up to 1.2 mA each, for 2.2 mV of Vbe offset sigma a device
 xq1a outp lop qep gnd npn13G2 Nx=1
 xq1b outp lop qep gnd npn13G2 Nx=1
 xq1c outp lop qep gnd npn13G2 Nx=1
@@ -63,7 +83,7 @@ xqqd1 gnd gnd gnd gnd npn13G2 Nx=1
 xqqd2 gnd gnd gnd gnd npn13G2 Nx=1
 
 * Lower pair
-* 8 units a side, 0.35 mA each, for 1.4 mV of Vbe offset sigma a side
+* 8 units a side, 0.58 mA each, for 1.4 mV of Vbe offset sigma a side
 xqlp1 qep rfp elp1 gnd npn13G2 Nx=1
 xqlp2 qep rfp elp2 gnd npn13G2 Nx=1
 xqlp3 qep rfp elp3 gnd npn13G2 Nx=1
@@ -80,7 +100,7 @@ xqln5 qen rfn eln5 gnd npn13G2 Nx=1
 xqln6 qen rfn eln6 gnd npn13G2 Nx=1
 xqln7 qen rfn eln7 gnd npn13G2 Nx=1
 xqln8 qen rfn eln8 gnd npn13G2 Nx=1
-* 400 ohm each, 0.14 V, so a 300 mV RF port steers under half the tail
+* 400 ohm each, 0.23 V. The lower pair steers 95 % of its tail at 0.57 V, so a 380 mV RF port stays inside two thirds of that.
 xrlp1 elp1 tail gnd rppd w=2u l=2.8u
 xrlp2 elp2 tail gnd rppd w=2u l=2.8u
 xrlp3 elp3 tail gnd rppd w=2u l=2.8u
@@ -102,23 +122,29 @@ xqld1 gnd gnd gnd gnd npn13G2 Nx=1
 xqld2 gnd gnd gnd gnd npn13G2 Nx=1
 
 * Tail
-* 6 emitters at 1 mA each, five times the master's density, to keep the tail capacitance small
-xqt1 tail cm et1 gnd npn13G2 Nx=2
-xqt2 tail cm et2 gnd npn13G2 Nx=2
-xqt3 tail cm et3 gnd npn13G2 Nx=2
-* 55 ohm, 0.11 V of degeneration
-xrt1 et1 gnd gnd rppd w=6u l=1.01u
-xrt2 et2 gnd gnd rppd w=6u l=1.01u
-xrt3 et3 gnd gnd rppd w=6u l=1.01u
+* 8 emitters at 1.15 mA each, six times the master's density, to keep the tail capacitance small
+xqt1 tail bus et1 gnd npn13G2 Nx=2
+xqt2 tail bus et2 gnd npn13G2 Nx=2
+xqt3 tail bus et3 gnd npn13G2 Nx=2
+xqt4 tail bus et4 gnd npn13G2 Nx=2
+* 22 ohm, 0.05 V of degeneration, which leaves the tail 0.5 V at slow_hot
+xrt1 et1 gnd gnd rppd w=8u l=0.4u
+xrt2 et2 gnd gnd rppd w=8u l=0.4u
+xrt3 et3 gnd gnd rppd w=8u l=0.4u
+xrt4 et4 gnd gnd rppd w=8u l=0.4u
 * row ends
 xqtd1 gnd gnd gnd gnd npn13G2 Nx=2
 xqtd2 gnd gnd gnd gnd npn13G2 Nx=2
 
-* Loads
-* 60 ohm, 0.18 V at 27 C. The 2f common mode returns through the centre-tapped coil's l(1-k) at the
-* load ports, because no resistor or capacitor centre tap can make it lower than the differential load.
-xrlp outp loadp gnd rsil w=2u l=15.8u
-xrln outn loadn gnd rsil w=2u l=15.8u
+* Load
+* The coil's ends reach the collectors and its centre tap comes back here, so 2f common mode sees
+* only the coil's l(1-k). The differential load sits across the outputs and carries no DC.
+* 143 ohm, with the 130 pH coil halves a Q of about 1.5 over 26 to 42 GHz
+xrload outp outn gnd rsil w=2u l=40u
+* 12.5 ohm, 0.11 V at 27 C, 16 um wide for 11 mA at 85 C
+xrdrop vcc tap gnd rppd w=16u l=0.5u
+* 3 pF, 1.6 ohm at 34 GHz
+xctap tap gnd cap_cmim w=45u l=45u
 
 * Wire loads
 cw_lop lop gnd 6f
@@ -130,5 +156,6 @@ cw_qen qen gnd 4f
 cw_tail tail gnd 3f
 cw_outp outp gnd 4f
 cw_outn outn gnd 4f
+cw_tap tap gnd 4f
 
 .ends cedrim_sq

@@ -1,35 +1,40 @@
-Output buffer at typical, 26 to 42 GHz
+Output buffer, 26 to 42 GHz
 .include kit_tt.spice
 .include ../../cells/coil.spice
 .include ../../cells/cedrim_ref.spice
+.include ../../cells/cedrim_lim.spice
+.include ../../cells/cedrim_sq.spice
 .include ../../cells/cedrim_buf.spice
 * ngspice prints only the first five SOA warnings of a run unless maxwarns is raised
 .option warn=1 maxwarns=100000
 
-.param vdd=3.3 fout=34g vpk=0.18 cmshare=0
+.param vdd=3.3 fout=34g ipk=4.2m cmshare=0
 
-* Power and bias the buffer
+* Power and bias the buffer, and the squarer and next limiter from their own sources
 vcc vcc 0 {vdd}
+vsq vcc_sq 0 {vdd}
+vnext vcc_next 0 {vdd}
 xref vcc 0 vcc vcc vcc ibias cedrim_ref
+xrefsq vcc_sq 0 vcc_sq ilim isq vcc_sq cedrim_ref
 
-* Drive from a squarer stand-in, 60 ohm a side, with 2f common mode on top
-vcm cm 0 sin(0 {cmshare*vpk/2} {fout})
-vdrivep drivep cm sin(0 {vpk/2} {fout} 0 0 0)
-vdriven driven cm sin(0 {vpk/2} {fout} 0 0 180)
-rsourcep drivep inp 60
-rsourcen driven inn 60
+* Use an undriven squarer and its coil as the source impedance.
+* The 2f current that its quad would carry is injected at its collectors, with common mode on top.
+xsq vcc_sq 0 vcc_sq vcc_sq inp inn sq_tap isq cedrim_sq
+xsqc inp sq_tap inn coil_ct l=130p fq=34g k=0.6
+isigp inp 0 sin(0 {ipk/2} {fout} 0 0 0)
+isign inn 0 sin(0 {ipk/2} {fout} 0 0 180)
+icmp inp 0 sin(0 {cmshare*ipk/2} {fout} 0 0 0)
+icmn inn 0 sin(0 {cmshare*ipk/2} {fout} 0 0 0)
 
-* Place the buffer and its coils
+* Place the buffer and its coil
 xbuf vcc 0 inp inn outp outn loadp loadn ibias cedrim_buf
-xcoil loadp vcc loadn coil_ct l=162p fq=34g k=0.6
+xcoil loadp vcc loadn coil_ct l=50p fq=34g k=0.6
 
-* Load with 100 ohm and the next limiter's input a side
+* Load with 100 ohm and the next doubler's limiter
 rload outp outn 100
-climp outp 0 60f
-climn outn 0 60f
-rlimp outp limbias 1.5k
-rlimn outn limbias 1.5k
-climbias limbias 0 10p
+xnext vcc_next 0 outp outn nextp nextn nextloadp nextloadn ilim cedrim_lim
+xnextcp nextloadp vcc_next coil l=700p fq=17g
+xnextcn nextloadn vcc_next coil l=700p fq=17g
 
 .save v(inp) v(inn) v(outp) v(outn) v(vcc) i(vcc)
 .save v(xbuf.cascodep) v(xbuf.cascoden) v(xbuf.collectorp) v(xbuf.collectorn)
@@ -43,10 +48,10 @@ climbias limbias 0 10p
 * Take each tone at full drive, 10 dB down and with common mode
 foreach tone 26g 34g 42g
   alterparam fout=$tone
-  alterparam vpk=0.18
+  alterparam ipk=4.2m
   alterparam cmshare=0
   reset
-  echo "running $tone, balanced drive"
+  echo "buf: $tone, balanced drive"
   tran 0.25p 4n 3n
   linearize
 
@@ -58,8 +63,11 @@ foreach tone 26g 34g 42g
   let zp = 2*mean(ac_p*cos(wt)) - j(2*mean(ac_p*sin(wt)))
   let zn = 2*mean(ac_n*cos(wt)) - j(2*mean(ac_n*sin(wt)))
   let vout_mv = 1000*mag(zp-zn)
+  let pout_dbm = 10*log10(mag(zp-zn)^2/2/100/1e-3)
   let in_d = (v(inp)-v(inn))-mean(v(inp)-v(inn))
   let vin_mv = 1000*mag(2*mean(in_d*cos(wt)) - j(2*mean(in_d*sin(wt))))
+  let gain_db = db(vout_mv/vin_mv)
+  let out_cm_2f_dbc = db(mag(zp-zn)/2/mag((zp+zn)/2))
   let imbalance_db = db(mag(zp/zn))
   let phase_error_deg = 180-abs(ph(zp/zn))*180/pi
   let icc_ma = -1000*mean(i(vcc))
@@ -96,6 +104,9 @@ foreach tone 26g 34g 42g
   let vce_over = length(over)*mean(over)
   echo "vin_mv_$tone = $&vin_mv"
   echo "vout_mv_$tone = $&vout_mv"
+  echo "pout_dbm_$tone = $&pout_dbm"
+  echo "gain_db_$tone = $&gain_db"
+  echo "out_cm_2f_dbc_$tone = $&out_cm_2f_dbc"
   echo "imbalance_db_$tone = $&imbalance_db"
   echo "phase_error_deg_$tone = $&phase_error_deg"
   echo "icc_ma_$tone = $&icc_ma"
@@ -110,9 +121,9 @@ foreach tone 26g 34g 42g
   echo "vce_bias_max_$tone = $&bias_max"
   set full_mv = "$&vout_mv"
 
-  alterparam vpk=0.0569
+  alterparam ipk=1.33m
   reset
-  echo "running $tone, drive 10 dB down"
+  echo "buf: $tone, drive 10 dB down"
   tran 0.25p 4n 3n
   linearize
   let wt = 2*pi*$tone*time
@@ -124,10 +135,10 @@ foreach tone 26g 34g 42g
   let compression_db = db(3.1623*1000*mag(zp-zn)/$full_mv)
   echo "compression_db_$tone = $&compression_db"
 
-  alterparam vpk=0.18
+  alterparam ipk=4.2m
   alterparam cmshare=0.1
   reset
-  echo "running $tone, 10 % common mode a side"
+  echo "buf: $tone, 10 % common mode a side"
   tran 0.25p 4n 3n
   linearize
   let wt = 2*pi*$tone*time
@@ -135,10 +146,16 @@ foreach tone 26g 34g 42g
   let ac_n = v(outn)-mean(v(outn))
   let zp = 2*mean(ac_p*cos(wt)) - j(2*mean(ac_p*sin(wt)))
   let zn = 2*mean(ac_n*cos(wt)) - j(2*mean(ac_n*sin(wt)))
-  * Compare the output common mode with the differential, and the sides with each other
+  let in_p = v(inp)-mean(v(inp))
+  let in_n = v(inn)-mean(v(inn))
+  let zip = 2*mean(in_p*cos(wt)) - j(2*mean(in_p*sin(wt)))
+  let zin = 2*mean(in_n*cos(wt)) - j(2*mean(in_n*sin(wt)))
+  * Compare the common mode with the differential signal at the input and the output
+  let in_cm_2f_db = db(mag(zip-zin)/mag((zip+zin)/2))
   let cm_below_db = db(mag(zp-zn)/mag((zp+zn)/2))
   let cm_imbalance_db = db(mag(zp/zn))
   let cm_phase_error_deg = 180-abs(ph(zp/zn))*180/pi
+  echo "in_cm_2f_db_$tone = $&in_cm_2f_db"
   echo "cm_below_db_$tone = $&cm_below_db"
   echo "cm_imbalance_db_$tone = $&cm_imbalance_db"
   echo "cm_phase_error_deg_$tone = $&cm_phase_error_deg"
