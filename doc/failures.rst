@@ -51,6 +51,36 @@ Quad bias return
 Limiter tail with unbalanced drive
    The limiter tail fell to 0.39 V at slow_hot with an unbalanced input. The pair's emitter level was raised by 0.04 V.
 
+Squarer coil behind its loads
+   The centre-tapped coil sat behind the 60 ohm rsil loads, so 2f common mode saw the same 62 ohm as the differential signal. Output common mode was 20.1 dB below each side's signal and the phase error 11.3 degrees at slow_hot 21 GHz, and p2f was -11.6 dBm there. The coil's ends now reach the collectors, 143 ohm of rsil sits across the outputs, and the DC drop is 12.5 ohm of rppd from vcc to the centre tap, decoupled by 3 pF.
+
+Lower pair squeezed at slow_cold
+   The squarer's helper puts its lower-pair emitters one Vbe above ground, which is highest when cold. With the quad base at 0.80 of vcc the lower pair fell to 0.59 V at slow_cold 13 GHz. The quad base is at 0.88 of vcc.
+
+Larger LO coupling capacitor
+   152 fF and 42 ohm in the CR network, in place of 120 fF and 51 ohm, loaded the limiter so much that the LO port fell at every tone (314 against 355 mV at slow_hot 21 GHz, 238 against 245 mV at slow_cold 13 GHz). The CR network keeps 120 fF.
+
+Squarer tail short of its mirror ratio
+   Four Nx=2 tail devices with 33 ohm under them and 0.12 V on the master gave 7 mA, not 10 mA, because the tail runs at six times the master's density. The tail now has 22 ohm and the master 0.13 V, which gives 9.2 mA at tt.
+
+Base current of the lower pair
+   With the helper feeding the tail bases, the lower pair still took its base current from the pin, 15 % of it at slow_hot once the tail carried 9.2 mA. The lower pair's bases now hang from a replica fed from vcc, as in the limiter, and the master gets the pin current to within 0.2 %.
+
+Replica droop
+   A 240 uA replica dropped 80 mV under the lower pair's base current and left the squarer tail 0.32 V at slow_hot. It runs at 450 uA.
+
+Limiter cascode near 1.6 V
+   With the squarer's new load the limiter cascode reached 1.556 V at fast_cold 13 GHz in the block bench. The cascode bias divider moved from 0.87 to 0.88 of vcc, which gives 1.50 V there and 0.72 V at slow_hot 13 GHz.
+
+Limiter cascode at a hot fast corner (open)
+   At fast_hbt_wcs_hot (3.135 V, 85 C, fast HBT, high-value passives) the limiter cascode falls to 0.677 V at 17 GHz, because the hot, fast HBT has the smallest Vbe and the cascode base sits at a fixed 0.88 of vcc. Moving the divider down by 0.03 V would fix it and bring the cascode to about 1.53 V at fast_cold 13 GHz. The cascode's own swing of about 0.55 V leaves no room for both.
+
+LO port at slow_cold 13 GHz (open)
+   The limiter gives only 545 mV at slow_cold, because its tail follows the reference, which is PTAT and inversely proportional to rppd, so it is 24 % below nominal there. The LO port gets 246 mV at 13 GHz against 250 mV.
+
+Third harmonic at 13 GHz
+   hd3 at 13 GHz fell from 22.3 to 17.9 dBc at tt and from 19.8 to 15.9 dBc at fast_cold. Its source is still the balun's 2f at the limiter input. Three changes can raise its weight, and their shares were not measured apart: the higher port corners weaken the LO port at 13 GHz, the new output network gives 39 GHz 2.7 dB more gain than 26 GHz at fast_cold (AC), and the buffer compresses 26 GHz by up to 1.6 dB at the typical and fast corners. In the limiter-squarer bench, which drives the limiter with a clean sine, 3f stays more than 95 dB below 2f.
+
 Buffer
 ------
 
@@ -68,6 +98,24 @@ Differential mu near 80 GHz
 
 Bias loop ringing
    The bias loop overshot by 47 percent at fast_cold. 150 fF on the bias pin brings it to 11 percent.
+
+Output pole with the next limiter
+   The next limiter's input is about 6 ohm and 112 fF a side. Behind 20 ohm of rsil in series with the coil, the buffer's gain fell from 8.0 to 5.2 dB between 34 and 42 GHz at tt, and to 2.4 dB at slow_hot. The coil now sits on the outputs through 3 ohm of rppd, and its 80 pH halves tune the output near 36 GHz.
+
+Output mu at low frequency
+   With the coil straight on the outputs the output port looked lossless below 10 GHz and mu fell to 1.04. 3 ohm of rppd in series with each coil half gives 1.11 at fast_cold and costs 1.4 dB at 42 GHz. 5.4 ohm gave 1.16 and cost 2.3 dB.
+
+Helper off at fast_cold
+   Scaling the buffer by 1.5 raised the pair's base current, and a 5.2 kohm pair-bias feed was tried for it. The level diode then returned more current than the bleed takes, the helper turned off and the first time point failed at fast_cold. The feed stays at 8 kohm.
+
+Helper near saturation at slow_hot
+   At 1.5 times the base current the helper carried 290 uA through its 3 kohm feed and kept 0.37 V at slow_hot. The feed is 2 kohm.
+
+Resistor current density
+   The 5 ohm collector resistors carried 10.5 mA in 6 um of rsil and the card warned of its current density limit. They are 9 um wide, and the emitter link 20 um.
+
+Compression at the fast corners (open)
+   The scaled buffer compresses 0.9 to 1.9 dB at 26 and 34 GHz for a squarer output of 155 to 216 mV (buffer bench, typ_hbt_wcs and slow_hbt_bcs_cold), and the chain gives it that much at tt and fast_cold. Degeneration would cost the slow corners the gain that keeps them above -6.5 dBm.
 
 Whole circuit
 -------------
@@ -95,3 +143,6 @@ Common-mode mu overwritten
 
 Window start
    ngspice saves its first point a little after the start time of ``tran``, so the FFT window of the last nanosecond was not covered and the post script refused the run. The tran bench keeps data from 3.99 ns.
+
+Buffer stand-in in the limiter-squarer bench
+   40 fF stand-ins for the buffer missed most of its input capacitance, which is about 110 fF a side and sets the squarer's tank. The bench now loads the squarer with the real buffer and the buffer with 6 ohm and 112 fF a side, the next limiter's input at tt, in place of 60 fF.
