@@ -57,8 +57,6 @@ xqh hc ibias bus gnd npn13G2 Nx=1
 xrpd bus gnd gnd rppd w=1u l=36u
 * 490 fF holds the tail bases
 xcbus bus gnd cap_cmim w=18u l=18u
-* 97 fF filters the pin
-xclp ibias gnd cap_cmim w=8u l=8u
 
 * Quad
 * 4 units a device, up to 1.2 mA each, for 2.2 mV of Vbe offset sigma a device

@@ -72,6 +72,9 @@ Replica droop
 Limiter cascode near 1.6 V
    With the squarer's new load the limiter cascode reached 1.556 V at fast_cold 13 GHz in the block bench. The cascode bias divider moved from 0.87 to 0.88 of vcc, which gives 1.50 V there and 0.72 V at slow_hot 13 GHz.
 
+Start-up stop with the squarer's helper
+   With the old 97 fF still on the squarer's bias pin, the 1 ns supply ramp at slow_hot stopped with "timestep too small" in the reference's level-shift device, at 21 ns in the forced run and 56 ns in the ramped run. Removing that capacitor, or small changes elsewhere (2.2 pF on the centre tap, 3.4 kohm in the replica feed), let a 100 ns run through, so the stop is numerical rather than a stuck start. The capacitor is gone, because the helper loop needs no second pole on the pin, and every corner now starts with both ramps.
+
 Limiter cascode at a hot fast corner (open)
    At fast_hbt_wcs_hot (3.135 V, 85 C, fast HBT, high-value passives) the limiter cascode falls to 0.677 V at 17 GHz, because the hot, fast HBT has the smallest Vbe and the cascode base sits at a fixed 0.88 of vcc. Moving the divider down by 0.03 V would fix it and bring the cascode to about 1.53 V at fast_cold 13 GHz. The cascode's own swing of about 0.55 V leaves no room for both.
 
