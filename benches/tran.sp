@@ -32,7 +32,16 @@ xsqnext vccnext 0 nextp nextn sqnextp sqnextn sqnexttap isqnext cedrim_sq
 xcoil_sqnext sqnextp sqnexttap sqnextn coil_ct l=130p fq=34g k=0.6
 
 .save v(outp) v(outn) v(vcc) i(vdut) v(xdut.bal_p) v(xdut.bal_n)
+
+* Nodes of the Vce groups
+.save v(xdut.xbal.collector_ce) v(xdut.xbal.emitter_ce) v(xdut.xbal.collector_cascode)
+.save v(xdut.xbal.collector_follower) v(xdut.xbal.collector_cc)
+.save v(xdut.xbal.drop_follower) v(xdut.xbal.emitter_follower) v(xdut.xbal.emitter_tail)
+.save v(xdut.lim_p) v(xdut.lim_n) v(xdut.xlim.cp) v(xdut.xlim.cn) v(xdut.xlim.e) v(xdut.xlim.et1)
 .save v(xdut.sq_p) v(xdut.sq_n) v(xdut.xsq.qep) v(xdut.xsq.qen) v(xdut.xsq.elp1) v(xdut.xsq.eln1)
+.save v(xdut.xbuf.cascodep) v(xdut.xbuf.cascoden) v(xdut.xbuf.collectorp) v(xdut.xbuf.collectorn)
+.save v(xdut.xbuf.emitterp) v(xdut.xbuf.emittern) v(xdut.xbuf.tailcollectorp) v(xdut.xbuf.tailcollectorn)
+.save v(xdut.xbuf.tailp) v(xdut.xbuf.tailn)
 
 .control
 * Settle 4 ns, keep the last 1 ns and a margin
@@ -40,13 +49,37 @@ tran 0.25p 5n 3.99n 0.25p
 set wr_singlescale
 set wr_vecnames
 
-* Vce of the squarer's quad and lower pair
-let vce_quad1 = v(xdut.sq_p) - v(xdut.xsq.qep)
-let vce_quad2 = v(xdut.sq_n) - v(xdut.xsq.qep)
-let vce_quad3 = v(xdut.sq_p) - v(xdut.xsq.qen)
-let vce_quad4 = v(xdut.sq_n) - v(xdut.xsq.qen)
-let vce_lower_p = v(xdut.xsq.qep) - v(xdut.xsq.elp1)
-let vce_lower_n = v(xdut.xsq.qen) - v(xdut.xsq.eln1)
-wrdata tran.dat v(outp) v(outn) v(vcc) i(vdut) v(xdut.bal_p) v(xdut.bal_n) vce_quad1 vce_quad2 vce_quad3 vce_quad4 vce_lower_p vce_lower_n
+* Balun: CE, its cascode and the two followers, then the follower tails
+let vce_balun_1 = v(xdut.xbal.collector_ce) - v(xdut.xbal.emitter_ce)
+let vce_balun_2 = v(xdut.xbal.collector_cascode) - v(xdut.xbal.collector_ce)
+let vce_balun_3 = v(xdut.xbal.collector_follower) - v(xdut.bal_n)
+let vce_balun_4 = v(xdut.xbal.collector_cc) - v(xdut.bal_p)
+let vce_balun_tail_1 = v(xdut.xbal.drop_follower) - v(xdut.xbal.emitter_follower)
+let vce_balun_tail_2 = v(xdut.bal_p) - v(xdut.xbal.emitter_tail)
+
+* Limiter: pair and cascodes, then the tail
+let vce_limiter_1 = v(xdut.xlim.cp) - v(xdut.xlim.e)
+let vce_limiter_2 = v(xdut.xlim.cn) - v(xdut.xlim.e)
+let vce_limiter_3 = v(xdut.lim_p) - v(xdut.xlim.cp)
+let vce_limiter_4 = v(xdut.lim_n) - v(xdut.xlim.cn)
+let vce_limiter_tail = v(xdut.xlim.e) - v(xdut.xlim.et1)
+
+* Squarer: quad and lower pair
+let vce_quad_1 = v(xdut.sq_p) - v(xdut.xsq.qep)
+let vce_quad_2 = v(xdut.sq_n) - v(xdut.xsq.qep)
+let vce_quad_3 = v(xdut.sq_p) - v(xdut.xsq.qen)
+let vce_quad_4 = v(xdut.sq_n) - v(xdut.xsq.qen)
+let vce_lower_pair_1 = v(xdut.xsq.qep) - v(xdut.xsq.elp1)
+let vce_lower_pair_2 = v(xdut.xsq.qen) - v(xdut.xsq.eln1)
+
+* Buffer: pair and cascodes, then the tails
+let vce_buffer_1 = v(xdut.xbuf.collectorp) - v(xdut.xbuf.emitterp)
+let vce_buffer_2 = v(xdut.xbuf.collectorn) - v(xdut.xbuf.emittern)
+let vce_buffer_3 = v(xdut.xbuf.cascodep) - v(xdut.xbuf.collectorp)
+let vce_buffer_4 = v(xdut.xbuf.cascoden) - v(xdut.xbuf.collectorn)
+let vce_buffer_tail_1 = v(xdut.xbuf.tailcollectorp) - v(xdut.xbuf.tailp)
+let vce_buffer_tail_2 = v(xdut.xbuf.tailcollectorn) - v(xdut.xbuf.tailn)
+
+wrdata tran.dat v(outp) v(outn) v(vcc) i(vdut) v(xdut.bal_p) v(xdut.bal_n) vce_balun_1 vce_balun_2 vce_balun_3 vce_balun_4 vce_balun_tail_1 vce_balun_tail_2 vce_limiter_1 vce_limiter_2 vce_limiter_3 vce_limiter_4 vce_limiter_tail vce_quad_1 vce_quad_2 vce_quad_3 vce_quad_4 vce_lower_pair_1 vce_lower_pair_2 vce_buffer_1 vce_buffer_2 vce_buffer_3 vce_buffer_4 vce_buffer_tail_1 vce_buffer_tail_2
 .endc
 .end

@@ -649,7 +649,7 @@ def draw_limiter(db, schematic):
     cascode_y = snap(rows_y[0] + COLLECTOR_TRACK + ROW_TRACK + 5.0)
 
     # Tail, ground rail and pair rows
-    tail_row(sheet, 0.0, rows_y)
+    tail_row(sheet, 0.0, rows_y, named=True)
     pair_rows(sheet, rows_y, trunks)
     sheet.box("Metal1", -trunks["gnd"] - 0.35, rail_bottom, trunks["gnd"] + 0.35, rail_top)
     rail = snap((rail_bottom + rail_top) / 2)

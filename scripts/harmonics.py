@@ -2,6 +2,7 @@
 """Output harmonics of a tran run"""
 
 import math
+import re
 import sys
 
 import numpy as np
@@ -12,6 +13,8 @@ LOAD_OHM = 100.0
 WINDOW_S = 1e-9
 POINTS = 4000
 NEEDED = ("v(outp)", "v(outn)", "v(vcc)", "i(vdut)", "v(xdut.bal_p)", "v(xdut.bal_n)")
+VCE_GROUPS = ("balun", "balun_tail", "limiter", "limiter_tail", "quad", "lower_pair", "buffer", "buffer_tail")
+VCE_NAME = re.compile(r"vce_([a-z]+(?:_[a-z]+)*?)(?:_\d+)?$")
 
 
 def db(ratio):
@@ -20,6 +23,27 @@ def db(ratio):
 
 def wrapped_degrees(angle):
     return (angle + 180.0) % 360.0 - 180.0
+
+
+def vce_extremes(vectors, start, stop, points):
+    """Least and most Vce of each device group over the window, from vectors named vce_GROUP or vce_GROUP_N."""
+    groups = {}
+    for name in sorted(vectors):
+        if not name.startswith("vce_"):
+            continue
+        match = VCE_NAME.fullmatch(name)
+        if not match or match[1] not in VCE_GROUPS:
+            raise RunError(f"vector {name} names no device group of {', '.join(VCE_GROUPS)}")
+        samples = window(vectors["time"], vectors[name], start, stop, points)
+        low, high = groups.get(match[1], (math.inf, -math.inf))
+        groups[match[1]] = (min(low, samples.min()), max(high, samples.max()))
+    missing = [group for group in VCE_GROUPS if group not in groups]
+    if missing:
+        raise RunError(f"the run saved no vce_* vector of {', '.join(missing)}")
+    results = {}
+    for group in VCE_GROUPS:
+        results[f"{group}_vce_min"], results[f"{group}_vce_max"] = groups[group]
+    return results
 
 
 def figures(vectors, fin, window_s=WINDOW_S, points=POINTS):
@@ -45,9 +69,7 @@ def figures(vectors, fin, window_s=WINDOW_S, points=POINTS):
 
     balun_p, balun_n = tone("v(xdut.bal_p)", 1), tone("v(xdut.bal_n)", 1)
     supply = window(time, vectors["v(vcc)"] * vectors["i(vdut)"], start, stop, points)
-    vce = [window(time, vectors[name], start, stop, points).min() for name in sorted(vectors) if name.startswith("vce_")]
-    if not vce:
-        raise RunError("the run saved no vce_* vector of the squarer")
+    vce = vce_extremes(vectors, start, stop, points)
 
     return {
         "p2f_dbm": 10 * math.log10(wanted ** 2 / 2 / LOAD_OHM / 1e-3),
@@ -57,9 +79,9 @@ def figures(vectors, fin, window_s=WINDOW_S, points=POINTS):
         "phase_err_deg": abs(wrapped_degrees(math.degrees(np.angle(positive[2]) - np.angle(negative[2])) - 180.0)),
         "cm_2f_dbc": db(wanted / 2 / max(abs(common), 1e-15)),
         "pdc_mw": -1e3 * supply.mean(),
-        "vce_min": min(vce),
         "bal_imb_db": abs(db(abs(balun_p) / abs(balun_n))),
         "bal_phase_err_deg": abs(wrapped_degrees(math.degrees(np.angle(balun_p) - np.angle(balun_n)) - 180.0)),
+        **vce,
     }
 
 

@@ -13,12 +13,16 @@ import harmonics  # noqa: E402
 from rundata import RunError  # noqa: E402
 
 FIN = 17e9
-NAMES = ["time", "v(outp)", "v(outn)", "v(vcc)", "i(vdut)", "v(xdut.bal_p)", "v(xdut.bal_n)", "vce_quad", "vce_lower"]
+NAMES = ["time", "v(outp)", "v(outn)", "v(vcc)", "i(vdut)", "v(xdut.bal_p)", "v(xdut.bal_n)"]
+GROUPS = harmonics.VCE_GROUPS
 
 
 def synthetic(fin=FIN, positive=(0.01, 0.1, 0.005), negative=None, phase_n=180.0, common=0.0,
               current=-0.04, vce=(1.1, 0.9), balun=(0.125, 0.125, 180.0), stop=5e-9, start=3.9e-9, step=0.25e-12):
-    """Vectors of a run whose tones are known: (f, 2f, 3f) amplitudes on each output."""
+    """Vectors of a run whose tones are known: (f, 2f, 3f) amplitudes on each output.
+
+    Every Vce group gets two vectors, vce_GROUP_1 and vce_GROUP_2, at the two levels of vce with 0.1 V of swing.
+    """
     negative = positive if negative is None else negative
     time = np.arange(start, stop + step / 2, step)
     omega = 2 * math.pi * fin
@@ -26,16 +30,19 @@ def synthetic(fin=FIN, positive=(0.01, 0.1, 0.005), negative=None, phase_n=180.0
     outn = 2.5 + sum(amplitude * np.cos(k * omega * time + math.radians(phase_n)) for k, amplitude in enumerate(negative, 1))
     outp = outp + common * np.cos(2 * omega * time)
     outn = outn + common * np.cos(2 * omega * time)
-    return {
+    vectors = {
         "time": time, "v(outp)": outp, "v(outn)": outn, "v(vcc)": np.full_like(time, 3.3), "i(vdut)": np.full_like(time, current),
         "v(xdut.bal_p)": 1.5 + balun[0] * np.cos(omega * time),
         "v(xdut.bal_n)": 2.5 + balun[1] * np.cos(omega * time + math.radians(balun[2])),
-        "vce_quad": vce[0] + 0.1 * np.cos(omega * time), "vce_lower": vce[1] + 0.1 * np.cos(omega * time),
     }
+    for group in GROUPS:
+        for index, level in enumerate(vce, 1):
+            vectors[f"vce_{group}_{index}"] = level + 0.1 * np.cos(omega * time)
+    return vectors
 
 
 def write_run(folder, vectors, warnings=0, deck_options=".option warn=1 maxwarns=1000"):
-    names = [name for name in NAMES if name in vectors]
+    names = [name for name in NAMES if name in vectors] + sorted(name for name in vectors if name.startswith("vce_"))
     table = np.column_stack([vectors[name] for name in names])
     lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in table]
     (folder / "tran.dat").write_text("\n".join(lines) + "\n")
@@ -62,7 +69,9 @@ def test_known_tones():
     assert found["imb_db"] == pytest.approx(0, abs=0.01)
     assert found["phase_err_deg"] == pytest.approx(0, abs=0.1)
     assert found["pdc_mw"] == pytest.approx(132, rel=1e-6)
-    assert found["vce_min"] == pytest.approx(0.8, abs=1e-3)
+    for group in GROUPS:
+        assert found[f"{group}_vce_min"] == pytest.approx(0.8, abs=1e-3)
+        assert found[f"{group}_vce_max"] == pytest.approx(1.2, abs=1e-3)
     assert found["bal_imb_db"] == pytest.approx(0, abs=0.01)
     assert found["bal_phase_err_deg"] == pytest.approx(0, abs=0.1)
 
@@ -107,11 +116,37 @@ def test_common_mode():
 
 
 def test_worst_vce_in_both_orders():
-    print("vce_min takes the lower vector whichever column it is in")
-    first = harmonics.figures(synthetic(vce=(1.1, 0.9)), FIN)["vce_min"]
-    second = harmonics.figures(synthetic(vce=(0.9, 1.1)), FIN)["vce_min"]
-    assert first == pytest.approx(0.8, abs=1e-3)
-    assert second == pytest.approx(first, abs=1e-9)
+    print("each group's least and most Vce come from whichever of its vectors holds them")
+    for vce in ((1.1, 0.9), (0.9, 1.1)):
+        found = harmonics.figures(synthetic(vce=vce), FIN)
+        assert found["quad_vce_min"] == pytest.approx(0.8, abs=1e-3)
+        assert found["quad_vce_max"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_vce_groups_stay_apart():
+    print("a low limiter tail moves only the limiter tail's figure, and a lone vce_GROUP vector counts")
+    vectors = synthetic()
+    vectors["vce_limiter_tail_1"] = vectors["vce_limiter_tail_1"] - 0.5
+    del vectors["vce_buffer_1"], vectors["vce_buffer_2"]
+    vectors["vce_buffer"] = np.full_like(vectors["time"], 1.4)
+    found = harmonics.figures(vectors, FIN)
+    assert found["limiter_tail_vce_min"] == pytest.approx(0.5, abs=1e-3)
+    assert found["limiter_vce_min"] == pytest.approx(0.8, abs=1e-3)
+    assert found["lower_pair_vce_min"] == pytest.approx(0.8, abs=1e-3)
+    assert found["buffer_vce_min"] == pytest.approx(1.4, abs=1e-9)
+    assert found["buffer_vce_max"] == pytest.approx(1.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("damage", ["missing group", "unknown group"])
+def test_bad_vce_groups_fail(damage):
+    print(f"a run with a {damage} must fail")
+    vectors = synthetic()
+    if damage == "missing group":
+        del vectors["vce_balun_tail_1"], vectors["vce_balun_tail_2"]
+    else:
+        vectors["vce_mixer_1"] = vectors["vce_quad_1"]
+    with pytest.raises(harmonics.RunError):
+        harmonics.figures(vectors, FIN)
 
 
 def test_balun_imbalance_in_both_orders():
@@ -138,7 +173,7 @@ def test_whole_run_folder(tmp_path, capsys):
     code, values = run_main(tmp_path, capsys)
     assert code == 0
     assert set(values) >= {"p2f_dbm", "hd1_dbc", "hd3_dbc", "imb_db", "phase_err_deg", "pdc_mw", "cm_2f_dbc",
-                           "vce_min", "bal_imb_db", "soa_warnings"}
+                           "quad_vce_min", "limiter_vce_max", "bal_imb_db", "soa_warnings"}
     assert values["soa_warnings"] == 0
 
 
@@ -158,7 +193,8 @@ def test_bad_runs_fail(tmp_path, capsys, damage):
     if damage == "missing vector":
         del vectors["v(outn)"]
     if damage == "no vce":
-        del vectors["vce_quad"], vectors["vce_lower"]
+        for name in [name for name in vectors if name.startswith("vce_")]:
+            del vectors[name]
     if damage == "short window":
         vectors = synthetic(start=4.5e-9)
     if damage == "incoherent":
