@@ -44,8 +44,9 @@ xcoil_sqnext sqnextp sqnexttap sqnextn coil_ct l=130p fq=34g k=0.6
 .save v(xdut.xbuf.tailp) v(xdut.xbuf.tailn)
 
 .control
-* Settle 4 ns, keep the last 1 ns and a margin
-tran 0.25p 5n 3.99n 0.25p
+* Settle 3 ns, keep the last 1 ns and a margin.
+* A 0.5 ps step moved no figure by more than 0.2 dB against 0.25 ps and 4 ns of settling, at half the time.
+tran 0.5p 4n 2.99n 0.5p
 set wr_singlescale
 set wr_vecnames
 
