@@ -7,28 +7,7 @@ Limiter alone, driven from 50 ohm a side and loaded as in the doubler
 .param vdd=3.3 fin=17e9 vdiff=0.25
 .csparam f1={fin}
 
-* Squarer input stand-in on kit devices
-* The CR and RC port networks are those of cedrim_sq. The quad's bases are 50 fF of cap_cmim to ground,
-* and the lower pair's bases are folded into the divider's lower capacitor. Resistors that return to a
-* bias node in the squarer return to ground here, which differential drive cannot tell apart.
-.subckt squarer_input inp inn gnd
-xclop inp lop cap_cmim w=8.9u l=8.9u
-xclon inn lon cap_cmim w=8.9u l=8.9u
-xrlop lop gnd gnd rppd w=6u l=1.05u
-xrlon lon gnd gnd rppd w=6u l=1.05u
-* quad bases, 50 fF a side
-xcqp lop gnd cap_cmim w=4.8u l=4.8u
-xcqn lon gnd cap_cmim w=4.8u l=4.8u
-xrrfp inp rfxp gnd rppd w=4u l=2.87u
-xrrfn inn rfxn gnd rppd w=4u l=2.87u
-xcdivp rfxp rfp cap_cmim w=10u l=10u
-xcdivn rfxn rfn cap_cmim w=10u l=10u
-* 48 fF of divider and 17 fF of lower-pair base
-xcbp rfp gnd cap_cmim w=6.6u l=6.6u
-xcbn rfn gnd cap_cmim w=6.6u l=6.6u
-xrbp rfp gnd gnd rppd w=1u l=7.6u
-xrbn rfn gnd gnd rppd w=1u l=7.6u
-.ends squarer_input
+.include squarer_input.spice
 
 * Supplies and bias
 vlim vcc 0 {vdd}

@@ -5,7 +5,7 @@ Squarer alone, driven as by the limiter and loaded as in the doubler
 .include ../cells/cedrim_buf.spice
 .include ../cells/cedrim_sq.spice
 .option warn=1 maxwarns=1000
-.param vdd=3.3 fin=17e9 vdrive=1.2
+.param vdd=3.3 fin=17e9 vdrive=1.2 lsq=130p
 .csparam f1={fin}
 
 * Squarer alone on vsq, buffer and bias on their own source
@@ -26,7 +26,7 @@ xcoil_limn limloadn vcc coil l=700p fq=17g
 
 * Squarer with its centre-tapped coil, into the real buffer
 xsq vcc 0 inp inn outp outn tap isq cedrim_sq
-xcoil_sq outp tap outn coil_ct l=130p fq=34g k=0.6
+xcoil_sq outp tap outn coil_ct l={lsq} fq=34g k=0.6
 xbuf vcc_aux 0 outp outn bufp bufn bufloadp bufloadn ibuf cedrim_buf
 xcoil_buf bufloadp vcc_aux bufloadn coil_ct l=162p fq=34g k=0.6
 

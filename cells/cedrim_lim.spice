@@ -101,11 +101,11 @@ xqt1 e bus et1 gnd npn13G2 Nx=2
 xqt2 e bus et2 gnd npn13G2 Nx=2
 xqt3 e bus et3 gnd npn13G2 Nx=2
 xqt4 e bus et4 gnd npn13G2 Nx=2
-* 68 ohm, 0.13 V of degeneration
-xrt1 et1 gnd gnd rppd w=6u l=1.3u
-xrt2 et2 gnd gnd rppd w=6u l=1.3u
-xrt3 et3 gnd gnd rppd w=6u l=1.3u
-xrt4 et4 gnd gnd rppd w=6u l=1.3u
+* 64 ohm, 0.13 V of degeneration. The 4% more tail than 68 ohm gave makes up the swing that the drawn outputs lose.
+xrt1 et1 gnd gnd rppd w=6u l=1.2u
+xrt2 et2 gnd gnd rppd w=6u l=1.2u
+xrt3 et3 gnd gnd rppd w=6u l=1.2u
+xrt4 et4 gnd gnd rppd w=6u l=1.2u
 * row ends
 xqtd1 gnd gnd gnd gnd npn13G2 Nx=2
 xqtd2 gnd gnd gnd gnd npn13G2 Nx=2

@@ -21,11 +21,11 @@ xcqb qbias gnd cap_cmim w=16u l=16u
 * 187 ohm into the divider's 45 fF in series puts the corner at 19 GHz, as the LO's
 xrrfp inp rfxp gnd rppd w=4u l=2.62u
 xrrfn inn rfxn gnd rppd w=4u l=2.62u
-* 152 fF over 48 fF plus the base's 17 fF passes 0.7 of the filtered swing
+* 152 fF over 22 fF, the base's 17 fF and the 25 fF of drawn wiring on rfp and rfn passes 0.7 of the filtered swing
 xcdivp rfxp rfp cap_cmim w=10u l=10u
 xcdivn rfxn rfn cap_cmim w=10u l=10u
-xcbp rfp gnd cap_cmim w=5.6u l=5.6u
-xcbn rfn gnd cap_cmim w=5.6u l=5.6u
+xcbp rfp gnd cap_cmim w=3.8u l=3.8u
+xcbn rfn gnd cap_cmim w=3.8u l=3.8u
 * 2 kohm, 0.43 ns with the divider
 xrbp lowerbias rfp gnd rppd w=1u l=7.6u
 xrbn lowerbias rfn gnd rppd w=1u l=7.6u
@@ -125,11 +125,11 @@ xqt1 tail bus et1 gnd npn13G2 Nx=2
 xqt2 tail bus et2 gnd npn13G2 Nx=2
 xqt3 tail bus et3 gnd npn13G2 Nx=2
 xqt4 tail bus et4 gnd npn13G2 Nx=2
-* 22 ohm, 0.05 V of degeneration, which leaves the tail 0.5 V at slow_hot
-xrt1 et1 gnd gnd rppd w=8u l=0.4u
-xrt2 et2 gnd gnd rppd w=8u l=0.4u
-xrt3 et3 gnd gnd rppd w=8u l=0.4u
-xrt4 et4 gnd gnd rppd w=8u l=0.4u
+* 20 ohm, 0.05 V of degeneration, which leaves the tail 0.5 V at slow_hot; 0.5 um is the kit's shortest rppd
+xrt1 et1 gnd gnd rppd w=10u l=0.5u
+xrt2 et2 gnd gnd rppd w=10u l=0.5u
+xrt3 et3 gnd gnd rppd w=10u l=0.5u
+xrt4 et4 gnd gnd rppd w=10u l=0.5u
 * row ends
 xqtd1 gnd gnd gnd gnd npn13G2 Nx=2
 xqtd2 gnd gnd gnd gnd npn13G2 Nx=2

@@ -52,7 +52,7 @@ Master and helper over 1.6 V
    The limiter's master sat at 1.62 V because the helper puts the pin two Vbe up, and the helper hung from vcc at 2.4 V. The master has 0.5 V of rppd in its collector, the helper a diode and 1.5 kohm, and the cascode bias sink became a vcc divider.
 
 Squarer output common mode
-   The squarer's 2f common mode was only 8.7 dB below its differential output, because the limiter's large tail put 50 mV of 2f common mode on its output. Both tails were cut to about a fifth of their capacitance with high-density devices, and the squarer load became a centre-tapped coil.
+   The squarer's 2f common mode was only 8.7 dB below its differential output, because the limiter's large tail put 50 mV of 2f common mode on its output. Both tails were cut to about a fifth of their capacitance with high-density devices, and the squarer load became a centre-tapped coil. That coil sat behind the rsil loads, where coupling can't lower the common-mode load below the differential one, so it did not fix the squarer's own common mode; see "Squarer coil behind its loads" below.
 
 Low squarer gain
    The squarer gave 71 mV of 2f. Its lower-pair degeneration went from 0.2 to 0.14 V and the coil's differential inductance was raised.
@@ -92,6 +92,9 @@ Limiter cascode near 1.6 V
 
 Start-up stop with the squarer's helper
    With the old 97 fF still on the squarer's bias pin, the 1 ns supply ramp at slow_hot stopped with "timestep too small" in the reference's level-shift device, at 21 ns in the forced run and 56 ns in the ramped run. Removing that capacitor, or small changes elsewhere (2.2 pF on the centre tap, 3.4 kohm in the replica feed), let a 100 ns run through, so the stop is numerical rather than a stuck start. The capacitor is gone, because the helper loop needs no second pole on the pin, and every corner now starts with both ramps.
+
+Limiter swing at slow_cold after the port corners moved
+   With the squarer's port corners at 19 GHz the CR network passes 0.457 of the limiter's swing at slow_cold 13 GHz, not 0.487, so 250 mV on the LO port needs 562 mV in the limiter's own testbench. The drawn limiter gave 550.6 mV there (561.4 mV on the schematic). Its tail degeneration went from 68 to 64 ohm, 4% more tail current, which gives 575.2 mV drawn and raises the limiter's supply current from 6.4 to 6.7 mA.
 
 Limiter cascode at a hot fast corner (open)
    At fast_hbt_wcs_hot (3.135 V, 85 C, fast HBT, high-value passives) the limiter cascode falls to 0.677 V at 17 GHz, because the hot, fast HBT has the smallest Vbe and the cascode base sits at a fixed 0.88 of vcc. Moving the divider down by 0.03 V would fix it and bring the cascode to about 1.53 V at fast_cold 13 GHz. The cascode's own swing of about 0.55 V leaves no room for both.
@@ -208,6 +211,15 @@ Fundamental leak from the trunks
 
 RF port loaded by its wiring
    The extracted rfp and rfn carried 28.2 and 28.0 fF, and the RF port fell from 345 mV on the schematic to 271 mV, with the 2f output at 188 mV against 235 mV. The lower-pair bases now run on straight tracks (the mirror exchanges rfp and rfn, so they need no crossing) and the LO trunk no longer lies next to the RF trunk, which gives 25.4 fF, 282 mV and 195 mV. The rest of the loss stays, because the divider's lower capacitor was sized for the schematic alone.
+
+Drop resistor's supply on a ground pin
+   Drawn to the schematic with the lower-pair replica, the squarer's bias band grew, and the Metal2 riser that takes vcc from the band to the drop resistor landed on the ground pin of the master's degeneration resistor: LVS found vcc and gnd shorted. A capacitor tab also sat 0.3 um from a ground trunk (M4.b). The band checks its pins and tabs against every line that rises into it, and it sits 3 um right of the axis, the first place found where none lands.
+
+Tail resistor under the kit's shortest rppd
+   The squarer's tail degeneration was 8 um by 0.4 um of rppd, and the PCell draws no rppd shorter than 0.5 um, so LVS found L=0.5. It is 10 um by 0.5 um, 20.0 ohm against 21.7 ohm (tt operating point).
+
+RF port lost to the drawn wiring
+   Extracted, the squarer gave 3.2 dB less 2f than its schematic at slow_hot 21 GHz in its own testbench (169 against 243 mV at the buffer), the RF port fell from 264 to 214 mV, and the whole circuit gave -9.19 dBm there against -3.33 dBm on the schematic. The 25 fF of wiring on rfp and rfn sits in parallel with the divider's lower capacitor, which cut the divider's ratio and moved the RC corner down. That capacitor went from 48 to 22 fF, which gives 277 mV on the RF port and 219 mV at the buffer there. A 115 pH squarer coil in place of 130 pH gave 0.4 dB more at 21 GHz and 0.6 dB less at 13 GHz, so the coil stays.
 
 Emitter nets without names
    The extraction names the lower pair's emitter nets emitter, emitter_ and so on, because their matching is symmetric, and the tran testbench probes xsq.elp1 and xsq.eln1. Each lower-pair and tail emitter now carries its schematic name as a Metal1 text with no pin.

@@ -82,15 +82,16 @@ EDGE_CAPACITORS = [
 EDGE_RESISTORS = [
     ("xrlo", "xclo", "lo", "qbias"),
     ("xrrf", "xcdiv", "in", "rfx"),
-    ("xrb", "xcb", "rf", "ibias"),
+    ("xrb", "xcb", "rf", "lowerbias"),
 ]
 
 # Bias band of the squarer, as the limiter's
 SQUARER_BAND = [
     ("xcqb",),
     ("xcbus",),
-    ("xclp",),
+    ("xcpb",),
     ("xrqt", "qbias", "vcc"),
+    ("xqrep", {"b": "down", "e": "up", "c": "b"}),
     ("xrm", "gnd", "em"),
     ("xqm", {"c": "up", "b": "down", "e": "up"}),
     ("xrmc", "ibias", "mc"),
@@ -98,7 +99,11 @@ SQUARER_BAND = [
     ("xrhc", "hd", "hc"),
     ("xqhd", {"c": "up", "e": "down", "b": "c"}),
 ]
+# The squarer's band moves this far right of the axis, so that no tab or pin lands on a line that rises into it
+BAND_SHIFT = 3.0
 SQUARER_STACK = [
+    ("xrsup", "lowerbias", "vcc"),
+    ("xrrep", "gnd", "replica"),
     ("xrpd", "bus", "gnd"),
     ("xrqb", "qbias", "gnd"),
 ]
@@ -517,9 +522,12 @@ def side(sheet, sign, trunks, rows_y, rail):
     return pin.center().y
 
 
-def band(sheet, y0, keep_clear, entries=BAND, stack=BAND_STACK, lower=("gnd", "pbias", "vcas", "bus")):
+def band(sheet, y0, keep_clear, entries=BAND, stack=BAND_STACK, lower=("gnd", "pbias", "vcas", "bus"), shift=0.0,
+         tab_clear=()):
     """Bias devices in one row between a lower and an upper channel of tracks. The nets in lower come
-    first in the lower channel, where the core's trunks reach them."""
+    first in the lower channel, where the core's trunks reach them. The row is centred, moved by shift.
+    No pin lands on a line of keep_clear, and no capacitor tab, whose via stack passes Metal4, on a Metal4
+    trunk of tab_clear."""
     lower = list(lower)
     upper = []
     plan = []
@@ -552,7 +560,7 @@ def band(sheet, y0, keep_clear, entries=BAND, stack=BAND_STACK, lower=("gnd", "p
     bottom = Channel(sheet, lower, y0)
     row = y0 + TRACK * len(lower) + 0.5
     total = sum(width for _, _, width, _ in plan) + BAND_GAP * (len(plan) - 1)
-    left = snap(-total / 2)
+    left = snap(-total / 2 + shift)
 
     # Place the row, then route each terminal to its channel
     placed, top, x = [], row, left
@@ -572,17 +580,21 @@ def band(sheet, y0, keep_clear, entries=BAND, stack=BAND_STACK, lower=("gnd", "p
                       for k, (name, _, _) in enumerate(stack)]
             top = max(top, row + 0.6 + pitch * len(stack))
             routes = {"left": x + margin, "right": x + margin + longest}
-        placed.append((device, kind, routes))
+        placed.append((name, device, kind, routes))
         x += width + BAND_GAP
     upper_channel = Channel(sheet, upper, top + 1.2)
 
-    for device, kind, routes in placed:
+    for name, device, kind, routes in placed:
         if kind == "cap":
             net_top, net_bottom = routes["down"]
             tab = device.top.left + 1.0
             for clear in keep_clear:
                 if abs(tab - clear) < 2.5 or abs(device.plate.right - 0.8 - clear) < 2.0:
                     sys.exit(f"draw.py: a tab of a bias capacitor lands on the vertical line at x = {clear}")
+            # A tab's Metal4 pad keeps 0.21 um from a 0.6 um trunk
+            for clear in tab_clear:
+                if min(abs(tab - clear), abs(device.plate.right - 0.8 - clear)) < 1.0:
+                    sys.exit(f"draw.py: a tab of a bias capacitor lands on the trunk at x = {clear}")
             y_top = bottom.attach(net_top, tab)
             sheet.vwire("TopMetal1", tab, y_top - 0.82, device.top.bottom + 1.0, 2.0)
             sheet.via(tab, y_top, "Metal3", "TopMetal1")
@@ -591,9 +603,15 @@ def band(sheet, y0, keep_clear, entries=BAND, stack=BAND_STACK, lower=("gnd", "p
             sheet.vwire("Metal5", tab, y_bottom - 0.3, device.plate.bottom + 0.5, 1.0)
             sheet.via(tab, y_bottom, "Metal3", "Metal5")
         elif kind == "resistor":
+            for clear in keep_clear:
+                if abs(device.x - clear) < 1.5:
+                    sys.exit(f"draw.py: a pin of {name} lands on the vertical line at x = {clear}")
             device.stub(device.low, bottom.attach(routes["low"], device.x))
             device.stub(device.high, upper_channel.attach(routes["high"], device.x))
         elif kind == "npn":
+            for clear in keep_clear:
+                if abs(device.x - clear) < 2.5:
+                    sys.exit(f"draw.py: a terminal of {name} lands on the vertical line at x = {clear}")
             ways = {terminal: way for terminal, (net, way) in routes.items()}
             if len(routes) < 3:
                 device.diode()
@@ -897,7 +915,7 @@ def edge_network(sheet, sign, trunks, axis):
     """The CR and RC port networks of one side (sign -1 left for p, 1 right for n), centred on axis."""
     side = "p" if sign < 0 else "n"
     nets = {"lo": "lo" + side, "rf": "rf" + side, "rfx": "rfx" + side, "in": "in" + side,
-            "qbias": "qbias", "ibias": "ibias", "gnd": "gnd"}
+            "qbias": "qbias", "lowerbias": "lowerbias", "gnd": "gnd"}
     inner = max(trunks.values()) + 2.0
     widest = max(sheet.schematic[name + side][2]["w"] for name, _ in EDGE_CAPACITORS)
     height = sum(sheet.schematic[name + side][2]["l"] for name, _ in EDGE_CAPACITORS) + PLATE_GAP * (len(EDGE_CAPACITORS) - 1)
@@ -920,13 +938,15 @@ def edge_network(sheet, sign, trunks, axis):
         cap = caps[name]
         middle = snap(cap.mim.center().y)
         near_edge = cap.mim.right if sign < 0 else cap.mim.left
+        # Two straps leave one plate 1.5 um either side of its middle, closer on a small plate
+        offset = min(1.5, snap(cap.mim.height() / 2 - 0.9))
         if plates["bottom"] in trunks:
-            y = middle - (1.5 if plates["top"] in trunks else 0.0)
+            y = middle - (offset if plates["top"] in trunks else 0.0)
             sheet.hwire("Metal5", y, near_edge + sign * 1.0, sign * trunks[plates["bottom"]], 1.0)
             sheet.via(sign * trunks[plates["bottom"]], y, "Metal4", "Metal5")
             reach.append((plates["bottom"], y))
         if plates["top"] in trunks:
-            y = middle + 1.5
+            y = middle + offset
             sheet.hwire("TopMetal1", y, near_edge + sign * 1.0, sign * trunks[plates["top"]], 1.64)
             sheet.via(sign * trunks[plates["top"]], y, "Metal4", "TopMetal1")
             reach.append((plates["top"], y))
@@ -977,7 +997,7 @@ def draw_squarer(db, schematic):
     edge = len(QUAD_ROWS[0].split()) / 2 * PAIR_PITCH + 0.2
     # Keep the quiet trunks between the collector and LO trunks. The LO trunk of one side couples to that
     # side's output only, which leaks the fundamental.
-    trunks = {net: snap(edge + 0.9 + 1.2 * k) for k, net in enumerate(("c", "gnd", "qbias", "lo", "ibias", "rf"))}
+    trunks = {net: snap(edge + 0.9 + 1.2 * k) for k, net in enumerate(("c", "gnd", "qbias", "lo", "lowerbias", "rf"))}
 
     # Tail row, its ground rail and the axis of the two halves
     rail_top = snap(TAIL_RESISTOR - pin_pitch(sheet, "xrt1") + 0.15)
@@ -1065,9 +1085,10 @@ def draw_squarer(db, schematic):
 
     # Bias band above, with its trunks and the drop resistor's supply
     lower, upper, left = band(sheet, drop.high.top + 2.5, (0.0, -6.0, 6.0), SQUARER_BAND, SQUARER_STACK,
-                              ("gnd", "qbias", "ibias", "bus", "vcc"))
+                              ("gnd", "qbias", "lowerbias", "bus", "vcc"), BAND_SHIFT,
+                              [sign * trunks[net] for net in ("gnd", "qbias", "lowerbias") for sign in (-1, 1)])
     for sign in (-1, 1):
-        for net in ("qbias", "ibias", "gnd"):
+        for net in ("qbias", "lowerbias", "gnd"):
             y = lower.attach(net, sign * trunks[net])
             sheet.via(sign * trunks[net], y, "Metal3", "Metal4")
             reach[sign, net].append(y)
