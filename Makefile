@@ -46,12 +46,12 @@ signoff: deps
 
 check: layout test signoff
 
-# Block testbenches at the crossed corners, outside CI
-crossed: deps
+# Block testbenches at the crossed corners, drawn cells extracted, outside CI
+crossed: layout
 	signoff sim sweeps/crossed.toml bal limsq buf ref --out build/crossed -j $(JOBS)
 
 # Longer fixed-seed mismatch run at typical and one tone, outside CI
-mismatch: deps
+mismatch: layout
 	signoff sim signoff/cedrim.toml tran --corner tt --at fin=$(MISMATCH_FIN) --samples $(MISMATCH_SAMPLES) --out build/mismatch -j $(JOBS)
 
 clean:

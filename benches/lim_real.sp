@@ -25,7 +25,7 @@ xlim vcc 0 inp inn outp outn loadp loadn ibias cedrim_lim
 xcoilp loadp vcc coil l=700p fq=17g
 xcoiln loadn vcc coil l=700p fq=17g
 xsq vcc 0 outp outn sqp sqn sqtap isq cedrim_sq
-xcoil_sq sqp sqtap sqn coil_ct l=130p fq=34g k=0.6
+xcoil_sq sqp sqtap sqn coil_ct l=100p fq=34g k=0.6
 rsqload sqp sqn 100
 
 .save v(inp) v(inn) v(outp) v(outn) i(vlim) v(xlim.cp) v(xlim.cn) v(xlim.e)

@@ -7,6 +7,7 @@ Cedrim input return loss
 .include ../cells/cedrim_sq.spice
 .include ../cells/cedrim_buf.spice
 .include ../cells/cedrim.spice
+.include squarer_input.spice
 .param vdd=3.3
 .option warn=1 maxwarns=1000
 
@@ -21,14 +22,13 @@ xdut vcc 0 rfin outp outn cedrim
 * Load as in the tran bench
 rload outp outn 100
 vnext vccnext 0 {vdd}
-xrefnext vccnext 0 vccnext inext isqnext vccnext cedrim_ref
+xrefnext vccnext 0 vccnext inext vccnext vccnext cedrim_ref
 xnext vccnext 0 outp outn nextp nextn nextloadp nextloadn inext cedrim_lim
 xcoil_nextp nextloadp vccnext coil l=700p fq=17g
 xcoil_nextn nextloadn vccnext coil l=700p fq=17g
 
-* The next limiter's own load, so that its cascodes see their real swing
-xsqnext vccnext 0 nextp nextn sqnextp sqnextn sqnexttap isqnext cedrim_sq
-xcoil_sqnext sqnextp sqnexttap sqnextn coil_ct l=130p fq=34g k=0.6
+* The next limiter's own load, the stand-in of the squarer's input that the tran bench uses
+xsqnext nextp nextn 0 squarer_input
 
 .control
 ac lin 81 13g 21g

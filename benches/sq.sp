@@ -5,7 +5,7 @@ Squarer alone, driven as by the limiter and loaded as in the doubler
 .include ../cells/cedrim_buf.spice
 .include ../cells/cedrim_sq.spice
 .option warn=1 maxwarns=1000
-.param vdd=3.3 fin=17e9 vdrive=1.2 lsq=130p
+.param vdd=3.3 fin=17e9 vdrive=1.2 lsq=100p
 .csparam f1={fin}
 
 * Squarer alone on vsq, buffer and bias on their own source

@@ -16,7 +16,9 @@ xcoil_limn lim_loadn vcc coil l=700p fq=17g
 
 * Squarer, centre-tapped load coil on the collectors
 xsq vcc gnd lim_p lim_n sq_p sq_n sq_tap isq cedrim_sq
-xcoil_sq sq_p sq_tap sq_n coil_ct l=130p fq=34g k=0.6
+* 100 pH halves tune the drawn collectors above the band's middle, which lifts 42 GHz by 0.9 dB and
+* lowers 26 GHz by 1.4 dB at slow_cold against 130 pH, for a flatter output over the band.
+xcoil_sq sq_p sq_tap sq_n coil_ct l=100p fq=34g k=0.6
 
 * Output buffer
 xbuf vcc gnd sq_p sq_n outp outn buf_loadp buf_loadn ibuf cedrim_buf

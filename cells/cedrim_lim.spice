@@ -75,8 +75,8 @@ xrlp outp loadp gnd rsil w=3u l=7.3u
 xrln outn loadn gnd rsil w=3u l=7.3u
 
 * Cascode bias
-* divider at 0.88 vcc, 310 uA, centres the cascode between 0.72 and 1.50 V of Vce, with the pair under 1.4 V
-xrct vcc vcas gnd rppd w=1u l=4.6u
+* divider at 0.875 vcc, 310 uA, holds the cascode between 0.72 and 1.58 V of Vce over the corners, with the pair under 1.4 V
+xrct vcc vcas gnd rppd w=1u l=5.0u
 xrcb vcas gnd gnd rppd w=1u l=36.8u
 * 387 fF, 0.47 ns with the divider
 xccas vcas gnd cap_cmim w=16u l=16u

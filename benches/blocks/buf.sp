@@ -20,7 +20,7 @@ xrefsq vcc_sq 0 vcc_sq ilim isq vcc_sq cedrim_ref
 * Use an undriven squarer and its coil as the source impedance.
 * The 2f current that its quad would carry is injected at its collectors, with common mode on top.
 xsq vcc_sq 0 vcc_sq vcc_sq inp inn sq_tap isq cedrim_sq
-xsqc inp sq_tap inn coil_ct l=130p fq=34g k=0.6
+xsqc inp sq_tap inn coil_ct l=100p fq=34g k=0.6
 isigp inp 0 sin(0 {ipk/2} {fout} 0 0 0)
 isign inn 0 sin(0 {ipk/2} {fout} 0 0 180)
 icmp inp 0 sin(0 {cmshare*ipk/2} {fout} 0 0 0)

@@ -37,7 +37,7 @@ xlimcn vcc_lim lim_loadn coil l=700p fq=17g
 
 * Load the squarer with its centre-tapped coil and the buffer
 xsq vcc_sq 0 limp limn outp outn sq_tap ibias_sq cedrim_sq
-xsqc outp sq_tap outn coil_ct l=130p fq=34g k=0.6
+xsqc outp sq_tap outn coil_ct l=100p fq=34g k=0.6
 xbuf vcc_buf 0 outp outn bufp bufn buf_loadp buf_loadn ibias_buf cedrim_buf
 xbufc buf_loadp vcc_buf buf_loadn coil_ct l=80p fq=34g k=0.6
 
