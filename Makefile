@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 FIN ?= 17e9
 JOBS ?= $(shell nproc)
-MISMATCH_FIN ?= 13e9
+MISMATCH_FIN ?= 21e9
 MISMATCH_SAMPLES ?= 64
 
 .PHONY: all deps layout pictures sim test check signoff crossed mismatch clean

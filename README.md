@@ -22,28 +22,36 @@ The core is a double-balanced Gilbert cell wired as a squarer. A limiting differ
 | rfin | input | single-ended tone, 13 to 21 GHz, -10 dBm from 50 ohm, AC-coupled inside |
 | outp, outn | output | balanced 2f tone, DC near vcc, for 100 ohm differential and an AC-coupled next stage |
 
-The top level `cedrim` (cells/cedrim.spice) holds the five blocks and the lumped peaking coils. The peaking coils stay outside the drawn core.
+The top level `cedrim` (cells/cedrim.spice) holds the five blocks and the lumped peaking coils, which stay outside the drawn core. The limiter and the squarer are drawn by layout/draw.py from the kit's PCells, and every row of the whole-circuit sign-off simulates their extracted netlists (capacitance only). The reference, the balun and the buffer are simulated from their schematics.
 
-| cell | contents |
-|---|---|
-| cedrim_ref | delta-Vbe PTAT core (1 against 8 units, rppd), HV PMOS cascode mirror, four 200 uA outputs, start-up |
-| cedrim_bal | CE stage under a cascode (outn) and emitter follower (outp), 72 ohm rppd termination |
-| cedrim_lim | pair of 16 separate units a side, cascodes, 20 ohm rsil loads, degenerated tail |
-| cedrim_sq | quad of 4 units a device, lower pair of 8 units a side with rppd degeneration, CR and RC port networks |
-| cedrim_buf | Nx=6 pair with separate tails, cascodes on cap_cmim, rsil loads on a centre-tapped coil |
+| cell | contents | simulated as |
+|---|---|---|
+| cedrim_ref | delta-Vbe PTAT core (1 against 8 units, rppd), HV PMOS cascode mirror, four 200 uA outputs, start-up | schematic |
+| cedrim_bal | 68 ohm rppd termination; CE stage under a cascode with a 93 ohm rppd load, followed by an Nx=4 emitter follower (outn); Nx=4 CC follower (outp) | schematic |
+| cedrim_lim | 1.3 pF input coupling, pair of 16 separate units a side in common-centroid, cascodes, 20 ohm rsil loads, 64 ohm-degenerated tail, dummies | extracted layout |
+| cedrim_sq | CR network to the quad and RC network with a cap_cmim divider to the lower pair, both at 19 GHz; quad of 4 units a device in a cross-quad, lower pair of 8 units a side with rppd degeneration from a vcc-fed replica, 143 ohm rsil load across the outputs, 12.5 ohm rppd drop to the coil's decoupled centre tap (port tap), dummies | extracted layout |
+| cedrim_buf | Nx=9 pair at 10.5 mA a side with separate tails, cascodes on cap_cmim, 5 ohm rsil collector resistors, 3 ohm rppd in series with a centre-tapped coil | schematic |
+
+Coils at the top level: 250 pH on the balun's CE load, 700 pH on each limiter load, 100 pH halves (k = 0.6) on the squarer's collectors and 80 pH halves on the buffer's loads.
+
+The specification's block list asks for rsil loads. The balun's CE load is rppd, because rsil's temperature coefficient moved the CE side's gain and phase against the follower side over the corners; signoff/pending lists it.
 
 ## Getting started
 
-You need ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with venv, and the `signoff` command. `signoff` is the sign-off tool of this project. It runs the benches at every corner and mismatch sample and holds each figure to its limit. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the verdict is `SIGNOFF OPEN`.
-
-Two commands do all the set-up on a fresh clone:
+You need ngspice 45, KLayout's Python module (installed into build/venv from requirements.txt), the IHP SG13G2 PDK under `$PDK_ROOT` with its KLayout PCell library, Python 3 with venv, and the `signoff` command. `signoff` is the sign-off tool this project needs: it runs DRC, LVS and extraction of the drawn cells, the benches at every corner and mismatch sample, and holds each figure to its limit. The last line it prints is the verdict, and only `SIGNOFF PASS` is signed off. While rows stand in signoff/pending the verdict of the whole circuit is `SIGNOFF OPEN`.
 
 ```
-make sim      # the whole circuit at tt and 17 GHz, with its figures
-make check    # the Python tests, then signoff run on every configuration in signoff/
+make layout     # draw cedrim_lim and cedrim_sq into build/layout (GDS, never committed)
+make sim        # the whole circuit at tt and 17 GHz, with the drawn cells extracted
+make check      # the layout, the Python tests, then signoff run on every configuration in signoff/
+make pictures   # doc/cedrim_lim.png and doc/cedrim_sq.png from the GDS
+make crossed    # block testbenches at the crossed corners, outside CI (doc/crossed.rst)
+make mismatch   # 64 fixed mismatch seeds at tt and 21 GHz, outside CI
 ```
 
-Both create a virtual environment in build/venv with the packages in requirements.txt. `make sim CORNER=slow_hot FIN=21e9` runs another corner or tone. CI runs `bash .ci/run`, which installs what it needs, calls `make check` and prints the open items.
+Each creates a virtual environment in build/venv with the packages in requirements.txt. `make sim CORNER=slow_hot FIN=21e9` runs another corner or tone. CI runs `bash .ci/run`, which installs what it needs, refuses to run without the klayout module or the kit's PCell library, calls `make check` and prints the open items.
+
+The configurations in signoff/ are `cedrim.toml` (every row of the specification on the whole circuit), and `cedrim_lim.toml` and `cedrim_sq.toml` (each drawn cell alone: DRC, LVS, extraction and one row of the project's own, plus the planted layout fault on the squarer). sweeps/ holds the configurations that stay outside CI: the block testbenches at the locked corners on schematics (`blocks.toml`) and with the drawn cells extracted (`drawn.toml`), and at the crossed corners (`crossed.toml`).
 
 ## Results
 
@@ -73,9 +81,11 @@ One tran run (the whole circuit with its load copy, 5 ns at a 0.25 ps step limit
 | folder | contents |
 |---|---|
 | cells | one SPICE subcircuit a block, the top level and the coil models |
-| benches | the sign-off decks (tran, s11, stab, startup) and the offset deck |
-| benches/blocks | block testbenches at tt, run with `SPICE_USERINIT_DIR=sim ngspice -b` from that folder |
+| layout | draw.py, the KLayout script that draws cedrim_lim and cedrim_sq from the kit's PCells, and picture.py, which makes the pictures in doc |
+| benches | the sign-off decks (tran, s11, stab, startup), the drawn cells' own decks (lim, sq, lim_real), the stand-in of the squarer's input and the offset deck |
+| benches/blocks | block testbenches, run through sweeps/ or with `SPICE_USERINIT_DIR=sim ngspice -b` from that folder |
 | scripts | post scripts that turn a run into figures |
-| signoff | the sign-off configuration, the locked limits and the open items |
-| tests | pytest tests of the scripts, and planted faults under tests/faults |
-| doc | the design review and the design failures |
+| signoff | the sign-off configurations, the locked limits and the open items |
+| sweeps | configurations of the runs outside CI |
+| tests | pytest tests of the scripts and the drawing, and planted faults under tests/faults |
+| doc | the design review, the design failures, the crossed-corner results and the pictures of the drawn cells |
