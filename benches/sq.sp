@@ -28,7 +28,7 @@ xcoil_limn limloadn vcc coil l=700p fq=17g
 xsq vcc 0 inp inn outp outn tap isq cedrim_sq
 xcoil_sq outp tap outn coil_ct l={lsq} fq=34g k=0.6
 xbuf vcc_aux 0 outp outn bufp bufn bufloadp bufloadn ibuf cedrim_buf
-xcoil_buf bufloadp vcc_aux bufloadn coil_ct l=162p fq=34g k=0.6
+xcoil_buf bufloadp vcc_aux bufloadn coil_ct l=80p fq=34g k=0.6
 
 * Buffer load: 100 ohm and the next limiter's input, its coupling capacitors and bias resistors.
 * Each pair base is 140 fF of cap_cmim behind 5.7 ohm of rsil, which matches the real limiter's

@@ -12,7 +12,7 @@ xref vcc 0 vcc vcc vcc ibias cedrim_ref
 
 * Place the buffer and its coils
 xbuf vcc 0 inp inn outp outn loadp loadn ibias cedrim_buf
-xcoil loadp vcc loadn coil_ct l=50p fq=34g k=0.6
+xcoil loadp vcc loadn coil_ct l=80p fq=34g k=0.6
 
 * Split each port into its modes, each side carrying the common mode plus or minus half the differential
 vdiff1 diff1 0 dc 0 ac 0

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Cedrim was reviewed before design by reviewers who had no part in it. They worked cases by hand from the kit's model cards and ran no circuit simulation. A second review of the plan followed, and its cases S1 and S2 were run as noted below. Each finding is listed with its failing case, severity, fix and the test or run that covers it. Figures are from the whole signoff run of 2026-12-19 on schematic netlists unless a line says otherwise.
+The plan of Cedrim was reviewed before design by reviewers who had no part in it. They worked cases by hand from the kit's model cards and ran no circuit simulation (R1 to R8). A second review of the plan followed, and its cases S1 and S2 were run as noted. The first whole circuit was then read device by device and run again (C1 to C7, from the design review of the first circuit), and the changed plan that answers C1 to C7 was reviewed by one fresh reviewer who got only the specification and that plan (N1 to N5). Each finding is listed with its failing case, severity, fix and the test or run that covers it. Figures are from the whole signoff run of 2026-12-20, with the limiter and the squarer drawn and extracted, unless a line names another run.
 
 .. list-table::
    :header-rows: 1
@@ -15,43 +15,43 @@ The plan of Cedrim was reviewed before design by reviewers who had no part in it
    * - R1
      - Both squarer ports took the limiter output in phase, so the squared limiter harmonics cost 2.2 to 5.5 dB of 2f.
      - blocker
-     - The quad takes a CR high-pass and the lower pair an RC low-pass, both near 16.5 GHz. The ports measure 90.4 to 90.9 degrees apart in the limiter-squarer block bench.
-     - tran rows p2f_typical and p2f. p2f_typical is met at all five tones (-4.0 dBm worst). p2f misses at the slow corners and stays open.
+     - The quad takes a CR high-pass and the lower pair an RC low-pass and a cap_cmim divider, both corners at 19 GHz since C4. With the drawn cells the ports sit 84.6 to 85.1 degrees apart in the limiter-squarer block bench (signoff sim sweeps/drawn.toml limsq --at fin=13e9,21e9), 90.8 to 91.4 degrees on the schematic at slow_cold.
+     - p2f_typical and p2f at every corner and tone, met: 0.54 dBm worst at tt and -6.41 dBm worst over the corners (slow_cold, 21 GHz).
    * - R2
      - Bias levels were PTAT drops in rsil, so the lower pair saturated at slow_hot and the quad reached 1.6 V at fast_cold.
      - blocker
-     - Quad and cascode bases hang from vcc, the lower pair's emitter level and every degeneration are PTAT drops in rppd, and the balun's devices sit under a cascode or a collector drop.
-     - Own rows tran_soa_warnings (0 in all 20 runs) and squarer_vce_min (0.78 V at slow_hot). The load copy of the limiter is loaded by its own squarer, because unloaded its cascodes exceeded 1.6 V.
+     - Quad and cascode bases hang from vcc, the lower pair's emitter level comes from a replica fed from vcc, degenerations are PTAT drops in rppd, the squarer's DC drop is rppd into its decoupled centre tap, and the balun's devices sit under a cascode or a collector drop.
+     - tran_soa_warnings (0 in every run) and the own Vce rows of every RF group and tail (C5), met at every corner and tone.
    * - R3
      - The leak budget took 2.6 mV of Vbe offset per unit of area error. The kit's area draw also scales re and the knee current.
      - blocker
-     - Matched devices are separate instances (16 a side in the limiter, 8 in the lower pair, 4 a quad device). The offset deck, benches/offset.sp, run by ``cd benches && SPICE_USERINIT_DIR=../sim ngspice -b offset.sp``, gives 31, 35, 43 and 58 mV per unit of area at 0.1, 0.25, 0.5 and 1 mA per unit (mean magnitude of eight draws).
-     - hd1_mismatch, 16 fixed seeds at tt. Worst 26.9 dBc at 13 GHz, met. The error model and its population of 10,000 are not built.
+     - Matched devices are separate instances (16 a side in the limiter, 8 in the lower pair, 4 a quad device), and the drawn cells keep one instance a device. The offset deck, benches/offset.sp, run by ``cd benches && SPICE_USERINIT_DIR=../sim ngspice -b offset.sp``, gives 31, 35, 43 and 58 mV per unit of area at 0.1, 0.25, 0.5 and 1 mA per unit (mean magnitude of eight draws).
+     - hd1_mismatch, 16 fixed seeds at tt on the extracted core: worst 32.5 dBc at 21 GHz (seed 5), 39.6 dBc at 17 GHz and 40.4 dBc at 13 GHz. ``make mismatch`` (64 seeds, outside CI): worst 32.4 dBc (seed 5), best 59.0 dBc, on 2026-12-20. The error model and its population of 10,000 are not built.
    * - R4
      - Quad emitters carry 2f in common mode, which reaches the output through the buffer's common-mode gain.
      - major
-     - Small high-density tails in the limiter and squarer, a centre-tapped coil on the squarer, and a buffer with separate tails on a centre-tapped coil, whose common-mode load is l(1-k). Two separate buffer coils left 18.1 dB at tt 21 GHz.
-     - Own row output_cm_2f: 28.0 dB worst at tt, 20.1 dB at slow_hot 21 GHz, open. amplitude_imbalance is met (0.41 dB) and phase_error is open (11.3 deg at slow_hot 21 GHz).
+     - Small high-density tails in the limiter and squarer, a centre-tapped coil whose ends reach the squarer's collectors (C1), and a buffer with separate tails on a centre-tapped coil, whose common-mode load is l(1-k).
+     - output_cm_2f, met: 41.0 dB worst (slow_hot, 21 GHz). amplitude_imbalance (0.14 dB worst) and phase_error (0.46 deg worst) are met.
    * - R5
      - The balun's CE output pole with the limiter's input capacitance gave 3 to 4.3 dB of imbalance at 21 GHz.
      - major
-     - cedrim_bal has a coil port on its CE load (550 pH at the top level) and a 38 fF lead across the CE degeneration.
-     - tran prints bal_imb_db. It is 2.3 dB at tt and up to 4.4 dB at fast_cold 21 GHz, listed in signoff/pending.
+     - An emitter follower after the CE stage takes the limiter off the CE node (C2). The CE load is 93 ohm of rppd with a 250 pH coil at the top level, and the 38 fF lead across the degeneration is gone.
+     - balun_imbalance, met: 2.69 dB worst (fast_cold, 21 GHz).
    * - R6
      - CI time was twice the budget.
      - major
-     - The crossed-quad fault is held by p2f_typical alone (5 runs at tt), and the startup bench sets its own step.
-     - One tran run takes 87 s of CPU time. ``bash .ci/run`` took 883 s on 8 cores (106 CPU minutes). Both are recorded in the README.
+     - The crossed-quad fault is held by p2f_typical alone (5 runs at tt), the startup bench sets its own step, the tran bench settles 3 ns at a 0.5 ps step, and the next doubler's limiter is loaded by a passive stand-in of the squarer's input instead of a second extracted squarer.
+     - One tran run on the extracted core takes 53 s of CPU time at slow_hot and 21 GHz. ``bash .ci/run`` in a fresh clone took CIWALL. Both are in the README.
    * - R7
      - A 20 mA floor passes a half-started reference, and power-up stress would count as SOA warnings.
      - minor
      - The startup bench prints the current against a forced-start run, the start-up branch share and the peak Vce of the ramp, and counts SOA warnings from 1 us after the ramp.
-     - Own rows startup_current_ratio (0.99998 worst), startup_branch_share (0.54 % worst) and startup_soa_warnings (0), at every corner and both ramps.
+     - Own rows startup_current_ratio, startup_branch_share and startup_soa_warnings at every corner and both ramps: supply current within 0.002% of the forced start, start-up branch at most 0.54% of the core, no SOA warning.
    * - R8
      - A 300 fF coupling capacitor against a 15 fF base put 475 mV on the RF port.
      - minor
-     - The RF port level is set by the RC network and a cap_cmim divider.
-     - The limiter-squarer block bench prints 255 to 339 mV on the RF port at tt. No row holds it.
+     - The RF port level is set by the RC network and a cap_cmim divider, whose lower capacitor is sized with the drawn wiring on rfp and rfn.
+     - The limiter-squarer block bench with the drawn cells prints the RF port: 204.6 mV (slow_cold, 21 GHz) to 450.3 mV (fast_cold, 13 GHz) at the locked corners (signoff sim sweeps/drawn.toml limsq --at fin=13e9,21e9) and 460 mV at the crossed corner typ_hbt_bcs. No row holds it; the part outside 250 to 350 mV is listed in signoff/pending.
    * - S1
      - The model bench makes one transistor run at one tone, so an output pole misplaced by the model passes at 17 GHz while it is 2.5 dB off at 21 GHz.
      - major
@@ -60,5 +60,65 @@ The plan of Cedrim was reviewed before design by reviewers who had no part in it
    * - S2
      - Balun imbalance puts common mode at f on the limiter's tail, which turns into differential 2f and leaks as h2 does. The leak table and the model have no term for it.
      - major
-     - The term is real but not the largest one. With 3 dB and 25 degrees of input imbalance the limiter-squarer block bench gives 41.4 dBc at the squarer output at 21 GHz (balanced, 94 dBc). The model must take a common-mode term from a limiter deck with unbalanced inputs.
+     - The term is real but not the largest one. With 3 dB and 25 degrees of input imbalance the limiter-squarer block bench gave 41.4 dBc at the squarer output at 21 GHz (balanced, 94 dBc), in the first circuit. The model must take a common-mode term from a limiter deck with unbalanced inputs.
      - Not built yet in the model, listed in signoff/pending. hd1_mismatch holds the whole circuit, term included.
+   * - C1
+     - Squarer output common mode: the centre-tapped coil sat behind the 60 ohm rsil loads, so common mode saw the same 62 ohm as differential mode; output_cm_2f was 20.1 dB and phase_error 11.3 deg at slow_hot 21 GHz.
+     - major
+     - The coil's ends reach the collectors, 143 ohm of rsil sits across the outputs, and the DC drop is 12.5 ohm of rppd from vcc to the centre tap, decoupled by 3 pF of cap_cmim.
+     - output_cm_2f (41.0 dB worst, slow_hot, 21 GHz) and phase_error (0.46 deg worst) at every corner and tone, on the extracted squarer.
+   * - C2
+     - Balun output impedances: the CE output (about 180 ohm at 26 GHz) against the follower (15 ohm) turned the limiter's 2f input current into -21 dBc of differential 2f, which set hd1 (29.6 dBc) and hd3 (19.8 dBc) at fast_cold 13 GHz, and 32 to 45 deg of balun phase error at 21 GHz.
+     - major
+     - An Nx=4 emitter follower after the CE stage, with 170 ohm of PTAT drop in its tail's collector; CE load 93 ohm of rppd and a 250 pH coil; 1.3 pF limiter coupling.
+     - hd1 (51.8 dBc worst, slow_hot, 21 GHz) and hd3 (38.7 dBc worst, slow_cold, 13 GHz); balun_imbalance (2.69 dB worst) and balun_phase_error (16.4 deg worst, slow_hot, 21 GHz); the balun block bench prints the differential 2f at the limiter input: -31.5 to -41.7 dBc at the locked corners with the drawn limiter (signoff sim sweeps/drawn.toml bal), short of the leak budget's -50 dBc and listed in signoff/pending.
+   * - C3
+     - Mismatch: the worst of 16 samples (26.9 dBc) was mostly the systematic leak, and the limiter, driven with 168 mV, dominated the random part.
+     - major
+     - C2 removes the systematic term; the 1.3 pF coupling and the Nx=4 followers put 186.1 to 210.8 mV on the drawn limiter's bases (balun block bench with the drawn cells), short of the 205 mV budget at the slow corners and listed in signoff/pending.
+     - hd1_mismatch, 16 seeds at tt on the extracted core: worst 32.5 dBc at 21 GHz (seed 5), 39.6 dBc at 17 GHz and 40.4 dBc at 13 GHz; ``make mismatch``, 64 seeds at 21 GHz: worst 32.4 dBc (seed 5), best 59.0 dBc, on 2026-12-20; its command and worst figure are in the README.
+   * - C4
+     - p2f at the slow corners: -11.6 dBm at slow_hot 21 GHz, where the CR and RC corners fell to about 13.7 GHz and the buffer's gain to 3.1 dB.
+     - major
+     - CR and RC corners at 19 GHz; a buffer of Nx=9 at 10.5 mA a side; the squarer's divider sized for its drawn wiring; a 100 pH squarer coil; the limiter's tail 4% up for the drawn outputs.
+     - p2f at every corner and tone on the extracted core: -6.41 dBm worst (slow_cold, 21 GHz), 4.72 dBm best, a spread of 11.1 dB. LO port at slow_cold 13 GHz: 255.9 mV with the drawn cells (limiter-squarer block bench).
+   * - C5
+     - Only the squarer's Vce had a row; the limiter cascode peaked 26 mV under vce_max at a crossed corner and the limiter tail dipped to 0.467 V at slow_hot.
+     - minor
+     - Own rows for the least Vce of the balun, limiter, quad, lower pair and buffer (0.7 V) and of the tails (0.4 V), and the most Vce of the balun, its tail, the limiter, quad and lower pair (1.6 V). The limiter's cascode bias is 0.875 of vcc.
+     - The Vce rows at every corner and tone: limiter 0.716 to 1.573 V, limiter tail at least 0.492 V, buffer at least 0.739 V; the crossed-corner runs of ``make crossed``, tabulated in Crossed corners.
+   * - C6
+     - The follower added for C2 took its input near vcc, so a tail built like the CC follower's sat at 1.78 V at fast_cold, and with the limiter off the CE node the 550 pH coil gave 7.1 dB of imbalance at slow_hot.
+     - major
+     - 170 ohm of PTAT drop in the follower tail's collector; the CE load and coil retuned (93 ohm, 250 pH).
+     - balun_vce_max (1.564 V worst, slow_cold, 21 GHz), balun_tail_vce_max (1.443 V worst) and balun_tail_vce_min (0.670 V worst); soa_warnings; balun_imbalance.
+   * - C7
+     - With the coil straight on the collectors, the quad reached 1.570 V and the lower pair 1.553 V at fast_cold.
+     - major
+     - The DC drop stays, as 12.5 ohm of rppd to the decoupled centre tap (C1), and the quad base sits at 0.88 of vcc.
+     - quad_vce_max (1.322 V worst) and lower_pair_vce_max (1.392 V worst) at every corner and tone, and soa_warnings.
+   * - N1
+     - The written plan of the changed circuit gave the lower pair's replica feed as 12 kohm; the cell has about 3.2 kohm of rppd (l = 12 um), 450 uA, so the lower pair's emitter level is not the one that plan worked.
+     - minor
+     - The cell is right and the plan's figure was wrong; the lower pair's level comes from a vcc-fed replica, not the Bias section's PTAT drop, so the pin current reaches the master whole.
+     - lower_pair_vce_min (0.839 V worst) and lower_pair_vce_max, quad_vce_min and quad_vce_max at every corner and tone.
+   * - N2
+     - The squarer's master and helper could leave their Vce range at the cold corners.
+     - minor
+     - 2 kohm in the master's collector, a diode and 1.5 kohm above the helper, and 110 uA of pull-down.
+     - tran_soa_warnings (every device, every run) and startup_soa_warnings at every corner and ramp.
+   * - N3
+     - The LO port can't reach the plan's 300 mV at 13 GHz while the RF port stays under 350 mV, because both networks share one corner.
+     - major
+     - The corners sit at 19 GHz for the 21 GHz end, the limiter's swing is raised, and the LO port keeps 250 mV at slow_cold 13 GHz; the 300 mV is listed in signoff/pending.
+     - The limiter-squarer block bench prints the LO and RF ports; limiter_swing in the limiter's own configuration holds the drawn limiter to 250 mV on the LO port; hd1_mismatch.
+   * - N4
+     - The scaled buffer compresses more than the plan's 1 dB at the fast corners.
+     - minor
+     - Not fixed: degeneration would cost the slow corners the gain that keeps p2f above its limit. Listed in signoff/pending with its figure.
+     - The buffer block bench prints its compression at each corner; p2f and hd3 hold the circuit.
+   * - N5
+     - The reviewer's buffer deck, with an assumed bias, showed a common-mode mu below 1.
+     - minor
+     - The stability bench runs the real buffer with its real bias and prints differential and common-mode mu.
+     - buffer stability row, least mu 1.069 (fast_cold) over the corners, common mode included.

@@ -150,6 +150,15 @@ Unloaded load copy
 Buffer common mode with two coils
    With a separate coil on each buffer load the common-mode load was larger than the differential one, which is shunted by the 100 ohm load. Output common mode was 18.1 dB below each side's signal and the phase error 13.3 degrees at tt 21 GHz. A centre-tapped coil (162 pH a half, k = 0.6) gives 28.0 dB and 3.8 degrees there.
 
+Limiter cascode after the tail was raised
+   With 4% more limiter tail (see "Limiter swing at slow_cold after the port corners moved"), the limiter cascode fell to 0.687 V at slow_hot 13 GHz in the whole run on the extracted core, under its 0.7 V row. The cascode bias divider moved from 0.884 to 0.875 of vcc (28 mV at 3.3 V), which gives 0.716 V there and 1.573 V at fast_cold 13 GHz.
+
+2f output at 42 GHz on the extracted core
+   On the extracted core the whole run gave -7.26 dBm at slow_cold 21 GHz and -6.47 dBm at slow_hot 21 GHz, met but with an 11 dB spread over corners and tones, because the drawn collectors' capacitance pulls the squarer's tank below the band's top. 100 pH coil halves in place of 130 pH raised slow_cold 21 GHz to -6.41 dBm and lowered slow_cold 13 GHz from -2.55 to -3.96 dBm, and hd3 there fell from 41.2 to 38.7 dBc.
+
+Run time of the extracted tran bench
+   With both drawn cells extracted, and a second extracted squarer as the load of the next limiter, one tran run took 272 s of CPU time at slow_hot 21 GHz, and the whole signoff run would have passed 30 minutes. The next limiter's squarer became a stand-in of kit passives (132 s, and the output changed by 0.01 dB), and the tran bench uses the KLU solver (about 60 s). The whole run of cedrim.toml fell from 25.2 to 14.2 minutes on 8 cores, with every figure the same within 0.001 dB.
+
 Testbenches
 -----------
 
@@ -170,6 +179,9 @@ Window start
 
 Buffer stand-in in the limiter-squarer bench
    40 fF stand-ins for the buffer missed most of its input capacitance, which is about 110 fF a side and sets the squarer's tank. The bench now loads the squarer with the real buffer and the buffer with 6 ohm and 112 fF a side, the next limiter's input at tt, in place of 60 fF.
+
+Block benches behind the circuit
+   Run for the crossed corners, the balun bench stopped on the squarer's old port list, and the buffer bench still had the buffer's old 50 pH coil and an unloaded copy of the next limiter, whose cascodes printed Vce_max warnings at every step. The stability bench and the squarer's own bench also still had old buffer coils (50 and 162 pH). The balun bench loads the limiter with the stand-in of the squarer's input, the buffer and stability benches have the 80 pH coil of the circuit, the buffer bench the same stand-in behind its next limiter, and the squarer's bench the 80 pH coil. With it the buffer's least mu is 1.069 at fast_cold, against 1.077 with 50 pH. The runs made with the old benches were not used.
 
 Limiter layout
 --------------

@@ -4,7 +4,7 @@ Cedrim balun driving the limiter
 .include ../../cells/cedrim_ref.spice
 .include ../../cells/cedrim_bal.spice
 .include ../../cells/cedrim_lim.spice
-.include ../../cells/cedrim_sq.spice
+.include ../squarer_input.spice
 .option warn=1 maxwarns=1000
 
 .param vdd=3.3
@@ -13,7 +13,7 @@ Cedrim balun driving the limiter
 * Supply the balun on its own, so that its current reads alone
 vbal vcc_bal 0 {vdd}
 vcc vcc 0 {vdd}
-xref vcc 0 ibal ilim isq vcc cedrim_ref
+xref vcc 0 ibal ilim vcc vcc cedrim_ref
 
 * 50 ohm source, -10 dBm into a matched input
 vsig source 0 dc 0 sin(0 0.2 13e9) ac 1
@@ -23,16 +23,11 @@ rsource source rfin 50
 xbal vcc_bal 0 rfin balp baln bal_load ibal cedrim_bal
 xcoil_bal bal_load vcc_bal coil l=250p fq=21g
 
-* Limiter with its coils, loaded by the squarer with its coil
+* Limiter with its coils, loaded by the stand-in of the squarer's input
 xlim vcc 0 balp baln limp limn lim_loadp lim_loadn ilim cedrim_lim
 xcoil_limp lim_loadp vcc coil l=700p fq=17g
 xcoil_limn lim_loadn vcc coil l=700p fq=17g
-xsq vcc 0 limp limn sqp sqn sq_loadp sq_loadn isq cedrim_sq
-xcoil_sq sq_loadp vcc sq_loadn coil_ct l=80p fq=34g k=0.6
-
-* Buffer input stand-in
-cbufp sqp 0 40f
-cbufn sqn 0 40f
+xsq limp limn 0 squarer_input
 
 * Probes of the balun output impedance, off in the transient
 iprobep 0 balp dc 0 ac 0

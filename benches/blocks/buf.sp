@@ -5,8 +5,11 @@ Output buffer, 26 to 42 GHz
 .include ../../cells/cedrim_lim.spice
 .include ../../cells/cedrim_sq.spice
 .include ../../cells/cedrim_buf.spice
+.include ../squarer_input.spice
 * ngspice prints only the first five SOA warnings of a run unless maxwarns is raised
 .option warn=1 maxwarns=100000
+* KLU, as in the tran bench, for the extracted squarer and limiter
+.option klu
 
 .param vdd=3.3 fout=34g ipk=4.2m cmshare=0
 
@@ -28,13 +31,15 @@ icmn inn 0 sin(0 {cmshare*ipk/2} {fout} 0 0 0)
 
 * Place the buffer and its coil
 xbuf vcc 0 inp inn outp outn loadp loadn ibias cedrim_buf
-xcoil loadp vcc loadn coil_ct l=50p fq=34g k=0.6
+xcoil loadp vcc loadn coil_ct l=80p fq=34g k=0.6
 
 * Load with 100 ohm and the next doubler's limiter
 rload outp outn 100
 xnext vcc_next 0 outp outn nextp nextn nextloadp nextloadn ilim cedrim_lim
 xnextcp nextloadp vcc_next coil l=700p fq=17g
 xnextcn nextloadn vcc_next coil l=700p fq=17g
+* The next limiter's own load, as in the tran bench, so that its cascodes stay in their Vce range
+xnextsq nextp nextn 0 squarer_input
 
 .save v(inp) v(inn) v(outp) v(outn) v(vcc) i(vcc)
 .save v(xbuf.cascodep) v(xbuf.cascoden) v(xbuf.collectorp) v(xbuf.collectorn)

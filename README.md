@@ -55,26 +55,35 @@ The configurations in signoff/ are `cedrim.toml` (every row of the specification
 
 ## Results
 
-Figures are from the whole `signoff run signoff/cedrim.toml` of 2026-12-19, on schematic netlists with estimated wire loads. Nothing is drawn or extracted yet. Worst over 13, 15, 17, 19 and 21 GHz.
+Figures are from the whole `signoff run signoff/cedrim.toml` of 2026-12-20 (verdict `SIGNOFF OPEN`, with the model rows alone open). In that run the limiter and the squarer are the extracted layout (capacitance only) in every row; the reference, the balun and the buffer are schematic. Worst over 13, 15, 17, 19 and 21 GHz.
 
-| row | limit | tt | all corners | status |
-|---|---|---|---|---|
-| 2f output power | at least -8 dBm | -4.0 dBm (21 GHz) | -11.6 dBm (slow_hot, 21 GHz) | met at tt, open |
-| fundamental below 2f | at least 30 dBc | 31.7 dBc (13 GHz) | 29.6 dBc (fast_cold, 13 GHz) | open |
-| fundamental below 2f, worst of 16 mismatch samples | at least 25 dBc | 26.9 dBc (13 GHz) | | met |
-| third harmonic below 2f | at least 25 dBc | 22.3 dBc (13 GHz) | 19.8 dBc (fast_cold, 13 GHz) | open |
-| amplitude imbalance at 2f | at most 1 dB | 0.38 dB | 0.41 dB | met |
-| phase error at 2f | at most 10 deg | 3.8 deg | 11.3 deg (slow_hot, 21 GHz) | open |
-| input return loss | at least 10 dB | 13.3 dB | 11.8 dB (slow_hot) | met |
-| supply power | at most 200 mW | 124.6 mW | | met |
-| buffer stability, least mu | at least 1 | 1.11 | 1.076 (fast_cold) | met |
-| supply current after start-up | at least 20 mA | 37.7 mA | 28.7 mA (slow_cold) | met |
-| model against transistors | at most 1.5 dB | | | not built |
-| 2f output power, stretch | at least -3 dBm | -4.0 dBm | -11.6 dBm | missed |
+| row | limit | tt | all corners | status | source |
+|---|---|---|---|---|---|
+| 2f output power | at least -8 dBm | 0.54 dBm (21 GHz) | -6.41 dBm (slow_cold, 21 GHz); best 4.72 dBm | met | extracted lim and sq |
+| fundamental below 2f | at least 30 dBc | 61.6 dBc (21 GHz) | 51.8 dBc (slow_hot, 21 GHz) | met | extracted lim and sq |
+| fundamental below 2f, worst of 16 mismatch samples | at least 25 dBc | 32.5 dBc (21 GHz, seed 5) | | met | extracted lim and sq |
+| third harmonic below 2f | at least 25 dBc | 41.5 dBc (13 GHz) | 38.7 dBc (slow_cold, 13 GHz) | met | extracted lim and sq |
+| amplitude imbalance at 2f | at most 1 dB | 0.09 dB (21 GHz) | 0.14 dB (slow_hot, 21 GHz) | met | extracted lim and sq |
+| phase error at 2f | at most 10 deg | 0.21 deg (19 GHz) | 0.46 deg (slow_hot, 21 GHz) | met | extracted lim and sq |
+| input return loss | at least 10 dB | 13.6 dB | 12.2 dB (slow_hot) | met | extracted lim and sq |
+| supply power | at most 200 mW | 173.7 mW | | met | extracted lim and sq |
+| buffer stability, least mu | at least 1 | 1.094 | 1.069 (fast_cold) | met | schematic buffer |
+| supply current after start-up | at least 20 mA | 52.6 mA | 39.9 mA (slow_cold) | met | extracted lim and sq |
+| model against transistors | at most 1.5 dB | | | not built | |
+| 2f output power, stretch | at least -3 dBm | 0.54 dBm | -6.41 dBm (slow_cold, 21 GHz) | missed | extracted lim and sq |
 
-The project's own rows hold the findings of the design review: no safe-operating-area warning in any tran run (met), the squarer's least Vce at least 0.7 V (0.78 V at slow_hot, met), output common mode at 2f at least 25 dB below each side's signal (20.1 dB at slow_hot 21 GHz, open), and a clean start from both supply ramps (met). signoff/pending lists every open row with its cause.
+The project's own rows hold the findings of the design review: no safe-operating-area warning in any tran run or start-up run, the least and most Vce of every RF group and tail (limiter 0.716 to 1.573 V, quad 0.834 to 1.322 V, lower pair 0.839 to 1.392 V, balun 0.862 to 1.564 V, buffer at least 0.739 V, tails at least 0.492 V), output common mode at 2f at least 25 dB below each side's signal (41.0 dB worst, slow_hot 21 GHz), and the balun's imbalance at f (2.69 dB and 16.4 deg worst, against 3 dB and 25 deg), all met. The buffer's cascodes reach 1.595 V at slow_hot 17 GHz, which no row of their own holds; the SOA row does. signoff/pending lists every open item with its figure.
 
-One tran run (the whole circuit with its load copy, 5 ns at a 0.25 ps step limit) takes 87 s of CPU time at tt and 17 GHz, against 90 s in the budget (`make sim`, 85 s of wall time). `bash .ci/run` in a fresh clone with an empty HOME took 883 s of wall time and 106 CPU minutes on 8 cores, and 862 s in a second run. A 2-core machine was not tried; from the CPU time it would need about 55 minutes.
+The drawn cells' own configurations both end in `SIGNOFF PASS` (2026-12-20): cedrim_lim swings 594.8 mV (slow_cold) to 900.1 mV (fast_cold) into a stand-in of the squarer's input at 17 GHz, against at least 581 mV, and cedrim_sq gives 158.5 mV (slow_hot) to 228.1 mV (fast_cold) of 2f at 17 GHz, against at least 110 mV; the planted layout fault (one quad emitter route dropped) fails LVS.
+
+A longer mismatch run, `make mismatch` (`signoff sim signoff/cedrim.toml tran --corner tt --at fin=21e9 --samples 64`, at 21 GHz, the worst tone of the 16-seed run), gave a worst fundamental of 32.4 dBc (seed 5) and a best of 59.0 dBc over 64 fixed seeds on 2026-12-20, against 25 dBc.
+
+The crossed corners of process, passives, temperature and supply are in doc/crossed.rst (`make crossed`, outside CI). There the limiter cascode falls to 0.663 V at the fast-HBT, high-value-passive, hot, low-supply corner, under the tran bench's 0.7 V floor, and the RF port reaches 460 mV; both are listed in signoff/pending.
+
+TIMELINE
+
+![limiter layout](doc/cedrim_lim.png)
+![squarer layout](doc/cedrim_sq.png)
 
 ## Layout of the repository
 
