@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Cedrim was reviewed before design by reviewers who had no part in it. They worked cases by hand from the kit's model cards and ran no circuit simulation (R1 to R8). A second review of the plan followed, and its cases S1 and S2 were run as noted. The first whole circuit was then read device by device and run again (C1 to C7, from the design review of the first circuit), and the changed plan that answers C1 to C7 was reviewed by one fresh reviewer who got only the specification and that plan (N1 to N5). Each finding is listed with its failing case, severity, fix and the test or run that covers it. Figures are from the whole signoff run of 2026-12-20, with the limiter and the squarer drawn and extracted, unless a line names another run.
+The plan of Cedrim was reviewed before design by reviewers who had no part in it. They worked cases by hand from the kit's model cards and ran no circuit simulation (R1 to R8). A second review of the plan followed, and its cases S1 and S2 were run as noted. The first whole circuit was then read device by device and run again (C1 to C7, from Design review of the Cedrim plan, Review of the first circuit), and the changed plan that answers C1 to C7 was reviewed by one fresh reviewer who got only the specification and that plan (N1 to N5). Each finding is listed with its failing case, severity, fix and the test or run that covers it. Figures are from the whole signoff run of 2026-12-20, with the limiter and the squarer drawn and extracted, unless a line names another run.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The plan of Cedrim was reviewed before design by reviewers who had no part in it
    * - R1
      - Both squarer ports took the limiter output in phase, so the squared limiter harmonics cost 2.2 to 5.5 dB of 2f.
      - blocker
-     - The quad takes a CR high-pass and the lower pair an RC low-pass and a cap_cmim divider, both corners at 19 GHz since C4. With the drawn cells the ports sit 84.6 to 85.1 degrees apart in the limiter-squarer block bench (signoff sim sweeps/drawn.toml limsq --at fin=13e9,21e9), 90.8 to 91.4 degrees on the schematic at slow_cold.
+     - The quad takes a CR high-pass and the lower pair an RC low-pass and a cap_cmim divider, both corners at 19 GHz since C4. With the drawn cells the ports sit 84.6 to 85.1 degrees apart in the limiter-squarer block bench (signoff sim sweeps/drawn.toml limsq --at fin=13e9,21e9).
      - p2f_typical and p2f at every corner and tone, met: 0.54 dBm worst at tt and -6.41 dBm worst over the corners (slow_cold, 21 GHz).
    * - R2
      - Bias levels were PTAT drops in rsil, so the lower pair saturated at slow_hot and the quad reached 1.6 V at fast_cold.
@@ -40,8 +40,8 @@ The plan of Cedrim was reviewed before design by reviewers who had no part in it
    * - R6
      - CI time was twice the budget.
      - major
-     - The crossed-quad fault is held by p2f_typical alone (5 runs at tt), the startup bench sets its own step, the tran bench settles 3 ns at a 0.5 ps step, and the next doubler's limiter is loaded by a passive stand-in of the squarer's input instead of a second extracted squarer.
-     - One tran run on the extracted core takes 53 s of CPU time at slow_hot and 21 GHz. ``bash .ci/run`` in a fresh clone took CIWALL. Both are in the README.
+     - The crossed-quad fault is held by p2f_typical alone (5 runs at tt), the startup bench sets its own step, the tran bench settles 3 ns at a 0.5 ps step and solves with KLU, and the next doubler's limiter is loaded by a passive stand-in of the squarer's input instead of a second extracted squarer.
+     - One tran run on the extracted core takes 53 s of CPU time at slow_hot and 21 GHz. ``bash .ci/run`` in a fresh clone took 973 s of wall time on 8 cores (2026-12-20). Both are in the README.
    * - R7
      - A 20 mA floor passes a half-started reference, and power-up stress would count as SOA warnings.
      - minor
@@ -75,13 +75,13 @@ The plan of Cedrim was reviewed before design by reviewers who had no part in it
    * - C3
      - Mismatch: the worst of 16 samples (26.9 dBc) was mostly the systematic leak, and the limiter, driven with 168 mV, dominated the random part.
      - major
-     - C2 removes the systematic term; the 1.3 pF coupling and the Nx=4 followers put 186.1 to 210.8 mV on the drawn limiter's bases (balun block bench with the drawn cells), short of the 205 mV budget at the slow corners and listed in signoff/pending.
+     - C2 removes the systematic term; the 1.3 pF coupling and the Nx=4 followers put 186.1 to 210.8 mV on the drawn limiter's bases (balun block bench with the drawn cells), short of the 205 mV budget at some corners and tones and listed in signoff/pending.
      - hd1_mismatch, 16 seeds at tt on the extracted core: worst 32.5 dBc at 21 GHz (seed 5), 39.6 dBc at 17 GHz and 40.4 dBc at 13 GHz; ``make mismatch``, 64 seeds at 21 GHz: worst 32.4 dBc (seed 5), best 59.0 dBc, on 2026-12-20; its command and worst figure are in the README.
    * - C4
      - p2f at the slow corners: -11.6 dBm at slow_hot 21 GHz, where the CR and RC corners fell to about 13.7 GHz and the buffer's gain to 3.1 dB.
      - major
      - CR and RC corners at 19 GHz; a buffer of Nx=9 at 10.5 mA a side; the squarer's divider sized for its drawn wiring; a 100 pH squarer coil; the limiter's tail 4% up for the drawn outputs.
-     - p2f at every corner and tone on the extracted core: -6.41 dBm worst (slow_cold, 21 GHz), 4.72 dBm best, a spread of 11.1 dB. LO port at slow_cold 13 GHz: 255.9 mV with the drawn cells (limiter-squarer block bench).
+     - p2f at every corner and tone on the extracted core: -6.41 dBm worst (slow_cold, 21 GHz), 4.72 dBm best, a spread of 11.1 dB. LO port at slow_cold 13 GHz: 255.8 mV with the drawn cells (limiter-squarer block bench).
    * - C5
      - Only the squarer's Vce had a row; the limiter cascode peaked 26 mV under vce_max at a crossed corner and the limiter tail dipped to 0.467 V at slow_hot.
      - minor
@@ -115,7 +115,7 @@ The plan of Cedrim was reviewed before design by reviewers who had no part in it
    * - N4
      - The scaled buffer compresses more than the plan's 1 dB at the fast corners.
      - minor
-     - Not fixed: degeneration would cost the slow corners the gain that keeps p2f above its limit. Listed in signoff/pending with its figure.
+     - Not fixed: degeneration would cost the slow corners the gain that keeps p2f above its limit. 1.43 dB at fast_cold 34 GHz (buffer block bench with the drawn cells), listed in signoff/pending.
      - The buffer block bench prints its compression at each corner; p2f and hd3 hold the circuit.
    * - N5
      - The reviewer's buffer deck, with an assumed bias, showed a common-mode mu below 1.

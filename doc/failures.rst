@@ -97,10 +97,10 @@ Limiter swing at slow_cold after the port corners moved
    With the squarer's port corners at 19 GHz the CR network passes 0.457 of the limiter's swing at slow_cold 13 GHz, not 0.487, so 250 mV on the LO port needs 562 mV in the limiter's own testbench. The drawn limiter gave 550.6 mV there (561.4 mV on the schematic). Its tail degeneration went from 68 to 64 ohm, 4% more tail current, which gives 575.2 mV drawn and raises the limiter's supply current from 6.4 to 6.7 mA.
 
 Limiter cascode at a hot fast corner (open)
-   At fast_hbt_wcs_hot (3.135 V, 85 C, fast HBT, high-value passives) the limiter cascode falls to 0.677 V at 17 GHz, because the hot, fast HBT has the smallest Vbe and the cascode base sits at a fixed 0.88 of vcc. Moving the divider down by 0.03 V would fix it and bring the cascode to about 1.53 V at fast_cold 13 GHz. The cascode's own swing of about 0.55 V leaves no room for both.
+   At fast_hbt_wcs_hot (3.135 V, 85 C, fast HBT, high-value passives) the limiter cascode fell to 0.677 V at 17 GHz, because the hot, fast HBT has the smallest Vbe and the cascode base sits at a fixed share of vcc. After the limiter's tail went up 4% and its cascode bias down from 0.884 to 0.875 of vcc, it is 0.663 V there (make crossed, drawn cells). A lower base would pass 1.6 V at fast_cold 13 GHz, where the cascode now peaks at 1.573 V; the cascode's own swing of about 0.55 V leaves no room for both.
 
 LO port at slow_cold 13 GHz (open)
-   The limiter gives only 545 mV at slow_cold, because its tail follows the reference, which is PTAT and inversely proportional to rppd, so it is 24 % below nominal there. The LO port gets 246 mV at 13 GHz against 250 mV.
+   The limiter gives the least swing at slow_cold, because its tail follows the reference, which is PTAT and inversely proportional to rppd. With the port corners at 19 GHz the LO port got 246 mV at 13 GHz on the schematic; with the drawn cells and the limiter's tail 4% up it gets 255.8 mV, which keeps the 250 mV aim but not the 300 mV of Cedrim architecture, Budgets.
 
 Third harmonic at 13 GHz
    hd3 at 13 GHz fell from 22.3 to 17.9 dBc at tt and from 19.8 to 15.9 dBc at fast_cold. Its source is still the balun's 2f at the limiter input. Three changes can raise its weight, and their shares were not measured apart: the higher port corners weaken the LO port at 13 GHz, the new output network gives 39 GHz 2.7 dB more gain than 26 GHz at fast_cold (AC), and the buffer compresses 26 GHz by up to 1.6 dB at the typical and fast corners. In the limiter-squarer bench, which drives the limiter with a clean sine, 3f stays more than 95 dB below 2f.
