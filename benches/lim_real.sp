@@ -8,7 +8,6 @@ Limiter into the real squarer, which the stand-in of the limiter testbench must 
 .param vdd=3.3 fin=17e9 vdiff=0.25
 .csparam f1={fin}
 
-
 * Supplies and bias
 vlim vcc 0 {vdd}
 vbias vcc_bias 0 {vdd}
@@ -30,40 +29,5 @@ rsqload sqp sqn 100
 
 .save v(inp) v(inn) v(outp) v(outn) i(vlim) v(xlim.cp) v(xlim.cn) v(xlim.e)
 
-.control
-* Settle for 4 ns and keep 1 ns, a whole number of cycles of every integer-GHz tone
-let fin_ghz = f1/1e9
-echo "lim_real: transient at $&fin_ghz GHz"
-tran 0.25p 5n 4n 0.25p
-linearize
-let last = length(time) - 2
-
-* Project the input, output and output common mode on the tone and its second harmonic
-let ind = v(inp) - v(inn)
-let outd = v(outp) - v(outn)
-let outc = (v(outp) + v(outn))/2
-foreach h 1 2
-  let cs = cos(2*pi*$h*f1*time)
-  let sn = sin(2*pi*$h*f1*time)
-  foreach sig ind outd outc
-    let wave = $sig
-    let z_$sig$h = 2*mean(wave[0,last]*cs[0,last]) - 2*j(mean(wave[0,last]*sn[0,last]))
-  end
-end
-
-* Convert to mV peak and mA
-let lim_in_mv = 1000*mag(z_ind1)
-let lim_out_mv = 1000*mag(z_outd1)
-let lim_cm_2f_mv = 1000*mag(z_outc2)
-let lim_ma = -1000*mean(i(vlim)[0,last])
-let pair_vce_min = vecmin(v(xlim.cp) - v(xlim.e))
-let cascode_vce_max = vecmax(v(outp) - v(xlim.cp))
-
-echo "lim_in_mv = $&lim_in_mv"
-echo "lim_out_mv = $&lim_out_mv"
-echo "lim_cm_2f_mv = $&lim_cm_2f_mv"
-echo "lim_ma = $&lim_ma"
-echo "pair_vce_min = $&pair_vce_min"
-echo "cascode_vce_max = $&cascode_vce_max"
-.endc
+.include lim_measure.inc
 .end

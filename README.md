@@ -91,7 +91,7 @@ One tran run (the whole circuit with the drawn cells extracted and the next doub
 |---|---|
 | cells | one SPICE subcircuit a block, the top level and the coil models |
 | layout | draw.py, the KLayout script that draws cedrim_lim and cedrim_sq from the kit's PCells, and picture.py, which makes the pictures in doc |
-| benches | the sign-off decks (tran, s11, stab, startup), the drawn cells' own decks (lim, sq, lim_real), the stand-in of the squarer's input and the offset deck |
+| benches | the sign-off decks (tran, s11, stab, startup), the drawn cells' own decks (lim, sq, lim_real, with the limiter's shared measurement), the stand-in of the squarer's input and the offset deck |
 | benches/blocks | block testbenches, run through sweeps/ or with `SPICE_USERINIT_DIR=sim ngspice -b` from that folder |
 | scripts | post scripts that turn a run into figures |
 | signoff | the sign-off configurations, the locked limits and the open items |
