@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 MISMATCH_FIN ?= 21e9
 MISMATCH_SAMPLES ?= 64
 
-.PHONY: all deps layout pictures sim test check signoff crossed mismatch clean
+.PHONY: all deps layout pictures sim test check signoff crossed mismatch check-model sweep datasheet clean
 
 all: check
 
@@ -53,6 +53,18 @@ crossed: layout
 # Longer fixed-seed mismatch run at typical and one tone, outside CI
 mismatch: layout
 	signoff sim signoff/cedrim.toml tran --corner tt --at fin=$(MISMATCH_FIN) --samples $(MISMATCH_SAMPLES) --out build/mismatch -j $(JOBS)
+
+# Model at typical alone, failing where its predicted fundamental suppression misses the hd1 limit
+check-model: layout
+	signoff sim sweeps/model.toml predict --corner tt --samples 0 --out build/check-model
+	$(VENV)/bin/python -m model.check build/check-model
+
+# Model over input power, tone and corner, transistors over input power at typical, and the
+# 64-seed transistor runs placed in the model's population, outside CI
+sweep: layout mismatch
+	MODEL_JOBS=2 signoff sim sweeps/model.toml sweep --corner tt,slow_cold,slow_hot,fast_cold --samples 0 --out build/sweep/model -j $(JOBS)
+	signoff sim signoff/cedrim.toml tran --corner tt --at fin=13e9,17e9,21e9 --at pin=-13,-10,-7 --samples 0 --out build/sweep/tran -j $(JOBS)
+	$(VENV)/bin/python -m model.compare build/sweep build/mismatch
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ Cedrim at one input tone
 .include ../cells/cedrim_buf.spice
 .include ../cells/cedrim.spice
 .include squarer_input.spice
-.param vdd=3.3 fin=17e9
+.param vdd=3.3 fin=17e9 pin=-10
 .option warn=1 maxwarns=1000
 * The KLU solver factors the extracted netlist 2.3 times faster than the default one. Over the whole signoff
 * run of 2026-12-20 (558 figures) it agreed with the default solver within 0.001 dB.
@@ -17,8 +17,8 @@ Cedrim at one input tone
 * Supply of the doubler alone
 vdut vcc 0 {vdd}
 
-* Tone of -10 dBm available from 50 ohm
-vsrc source 0 sin(0 0.2 {fin})
+* Tone of pin dBm available from 50 ohm, -10 dBm unless swept
+vsrc source 0 sin(0 {0.2*pwr(10, (pin+10)/20)} {fin})
 rsource source rfin 50
 
 xdut vcc 0 rfin outp outn cedrim

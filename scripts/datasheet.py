@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+"""Datasheet plots and performance table"""
+
+import argparse
+import csv
+import json
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red", "fast_cold": "tab:green"}
+SIZE = (6.0, 3.6)
+
+
+class DataError(Exception):
+    """A result that the datasheet needs is missing or can't be read."""
+
+
+def read_rows(values):
+    if not values.is_file():
+        raise DataError(f"{values} is missing")
+    with open(values, newline="") as handle:
+        table = list(csv.DictReader(handle))
+    if not table:
+        raise DataError(f"{values} holds no row")
+    return table
+
+
+def place(where):
+    words = where.split()
+    found = {"corner": words[0]}
+    for word in words[1:]:
+        if "=" in word:
+            name, value = word.split("=", 1)
+            found[name] = value
+    return found
+
+
+def limits():
+    """Every row with its bounds, from the locked limits and the project's own configuration."""
+    rows = {}
+    for path in (ROOT / "signoff" / "cedrim.limits.toml", ROOT / "signoff" / "cedrim.toml"):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+def by_tone(table, row_name):
+    """Values of one row by corner and tone in GHz."""
+    found = defaultdict(dict)
+    for row in table:
+        if row["row"] == row_name:
+            where = place(row["where"])
+            if "fin" in where:
+                found[where["corner"]][float(where["fin"]) / 1e9] = float(row["value"])
+    if not found:
+        raise DataError(f"the run holds no row {row_name} by tone")
+    return found
+
+
+def plot_over_tone(table, out):
+    print("datasheet: 2f output over input frequency")
+    figure, axis = plt.subplots(figsize=SIZE)
+    p2f = by_tone(table, "p2f")
+    for corner in CORNERS:
+        tones = sorted(p2f[corner])
+        axis.plot(tones, [p2f[corner][tone] for tone in tones], "o-", color=COLOURS[corner], label=corner)
+    axis.axhline(-8, color="grey", linestyle="--", label="limit")
+    axis.set_xlabel("input frequency (GHz)")
+    axis.set_ylabel("2f output (dBm, 100 ohm)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8, ncol=3)
+    figure.tight_layout()
+    figure.savefig(out / "p2f.png", dpi=100)
+    plt.close(figure)
+
+    print("datasheet: suppression of f and 3f over input frequency")
+    figure, axis = plt.subplots(figsize=SIZE)
+    for row, marker in (("hd1", "o-"), ("hd3", "s--")):
+        values = by_tone(table, row)
+        for corner in CORNERS:
+            tones = sorted(values[corner])
+            axis.plot(tones, [values[corner][tone] for tone in tones], marker, color=COLOURS[corner],
+                      label=f"{'f' if row == 'hd1' else '3f'}, {corner}")
+    axis.axhline(30, color="grey", linestyle="--")
+    axis.axhline(25, color="grey", linestyle=":")
+    axis.set_xlabel("input frequency (GHz)")
+    axis.set_ylabel("below 2f (dBc)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "suppression.png", dpi=100)
+    plt.close(figure)
+
+
+def plot_model(summary, out):
+    print("datasheet: model and transistors over input power at tt")
+    figure, axis = plt.subplots(figsize=SIZE)
+    tones = summary["corners"]["tt"]["tones"]
+    points = summary["tt_power"]
+    for index, tone in enumerate(sorted({point["tone_ghz"] for point in points})):
+        entry = tones[f"{tone:g}"]
+        colour = f"C{index}"
+        axis.plot(entry["pin_dbm"], entry["p2f_dbm"], "-", color=colour, label=f"model, {tone:g} GHz")
+        chosen = sorted((point["pin_dbm"], point["transistor_p2f_dbm"]) for point in points if point["tone_ghz"] == tone)
+        axis.plot(*zip(*chosen), "o", color=colour, label=f"transistors, {tone:g} GHz")
+    axis.set_xlabel("input power (dBm, available from 50 ohm)")
+    axis.set_ylabel("2f output (dBm, 100 ohm)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "model_power.png", dpi=100)
+    plt.close(figure)
+
+    print("datasheet: mismatch population with the transistor samples")
+    result = summary["mismatch"]
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.hist(result["population_dbc"], bins=60, density=True, color="lightgrey", label="model, 10,000 draws")
+    axis.plot(result["transistor_hd1_dbc"], np.zeros(len(result["transistor_hd1_dbc"])), "|", color="tab:red",
+              markersize=30, label=f"transistors, {len(result['transistor_hd1_dbc'])} seeds")
+    axis.axvline(25, color="grey", linestyle="--", label="limit")
+    axis.set_xlabel(f"fundamental below 2f at tt, {result['tone_ghz']:g} GHz (dBc)")
+    axis.set_ylabel("density")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "mismatch.png", dpi=100)
+    plt.close(figure)
+
+
+def margin_of(row, value):
+    if "min" in row:
+        return value - row["min"]
+    return row["max"] - value
+
+
+def performance(table, run_name, out):
+    """The table of every row: limit, worst figure at each corner, margin."""
+    print("datasheet: performance table")
+    bounds = limits()
+    worst = defaultdict(dict)
+    for entry in table:
+        name = entry["row"]
+        if name not in bounds:
+            continue
+        corner = place(entry["where"])["corner"]
+        value = float(entry["value"])
+        row = bounds[name]
+        kept = worst[name].get(corner)
+        if kept is None or margin_of(row, value) < margin_of(row, kept[0]):
+            worst[name][corner] = (value, entry["where"])
+    lines = [f".. Generated by scripts/datasheet.py from {run_name}; do not edit.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - row", "     - limit", *[f"     - {corner}" for corner in CORNERS], "     - margin", "     - status"]
+    for name, row in bounds.items():
+        if name not in worst:
+            continue
+        limit = (f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}") + f" {row.get('unit', '')}"
+        cells = []
+        for corner in CORNERS:
+            kept = worst[name].get(corner)
+            cells.append(f"{kept[0]:.4g}" if kept else "")
+        least = min(margin_of(row, value) for value, _ in worst[name].values())
+        status = ("stretch, met" if least >= 0 else "stretch, missed") if row.get("stretch") else ("met" if least >= 0 else "missed")
+        lines += [f"   * - {name}", f"     - {limit.strip()}", *[f"     - {cell}" for cell in cells],
+                  f"     - {least:.3g}", f"     - {status}"]
+    (out / "performance.rst").write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="folder of the whole signoff run of signoff/cedrim.toml")
+    parser.add_argument("summary", help="summary.json of make sweep")
+    parser.add_argument("--name", required=True, help="words that name the run, for the table's first line")
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    arguments = parser.parse_args(argv)
+    out = Path(arguments.out)
+    try:
+        table = read_rows(Path(arguments.run) / "spec" / "values.csv")
+        summary_path = Path(arguments.summary)
+        if not summary_path.is_file():
+            raise DataError(f"{summary_path} is missing")
+        plot_over_tone(table, out)
+        plot_model(json.loads(summary_path.read_text()), out)
+        performance(table, arguments.name, out)
+    except (DataError, KeyError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
