@@ -15,7 +15,6 @@ from .parameters import BlockError, corner_parameters, tone_parameters
 
 TONES = (13e9, 15e9, 17e9, 19e9, 21e9)
 PER_TONE = ("front", "core", "limiter_cm", "poles")
-UNIT_CURRENTS = (0.1e-3, 0.2e-3, 0.4e-3, 0.8e-3)
 PIN_DBM = -10.0
 
 sys.path.insert(0, str(blocks.ROOT / "scripts"))
@@ -71,7 +70,6 @@ def simulate(folder, tones, transistors, jobs):
                                           "unit_mismatch"].index(key[0]))
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = dict(zip(order, pool.map(work, order)))
-    results[("unit_mismatch", None)]["currents"] = list(UNIT_CURRENTS)
     return results, blocks.unit_counts(netlist)
 
 

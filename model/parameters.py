@@ -73,8 +73,11 @@ class Tone:
 
 def sigma_at(current, mismatch, deck="unit_mismatch"):
     """Vbe sigma of one unit instance at a unit current, interpolated in log current."""
-    currents = np.array(mismatch["currents"])
-    sigmas = np.array([number(mismatch, f"sigma_vbe_mv_{k}", deck) for k in range(1, len(currents) + 1)]) / 1e3
+    stages = range(1, 1 + sum(name.startswith("unit_current_") for name in mismatch))
+    if len(stages) < 2:
+        raise BlockError(f"{deck}: fewer than two unit currents were printed")
+    currents = np.array([number(mismatch, f"unit_current_{k}", deck) for k in stages])
+    sigmas = np.array([number(mismatch, f"sigma_vbe_mv_{k}", deck) for k in stages]) / 1e3
     if current <= 0:
         raise BlockError(f"{deck}: unit current {current:g} A is not positive")
     return float(np.interp(np.log(current), np.log(currents), sigmas))

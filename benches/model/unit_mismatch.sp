@@ -55,6 +55,8 @@ foreach current 0.1m 0.2m 0.4m 0.8m
   * Print one instance's sigma, the pair's over the square root of 2
   let spread = sqrt(mean((vbe_offset - mean(vbe_offset))^2)*draws/(draws - 1))
   let sigma_vbe = spread/sqrt(2)
+  let unit_current = $current
+  echo "unit_current_$&stage = $&unit_current"
   echo "sigma_vbe_mv_$&stage = $&sigma_vbe"
 end
 
