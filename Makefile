@@ -10,6 +10,8 @@ FIN ?= 17e9
 JOBS ?= $(shell nproc)
 MISMATCH_FIN ?= 21e9
 MISMATCH_SAMPLES ?= 64
+RUN ?= build/signoff/cedrim
+RUN_NAME ?= the whole signoff run in $(RUN)
 
 .PHONY: all deps layout pictures sim test check signoff crossed mismatch check-model sweep datasheet clean
 
@@ -65,6 +67,10 @@ sweep: layout mismatch
 	MODEL_JOBS=2 signoff sim sweeps/model.toml sweep --corner tt,slow_cold,slow_hot,fast_cold --samples 0 --out build/sweep/model -j $(JOBS)
 	signoff sim signoff/cedrim.toml tran --corner tt --at fin=13e9,17e9,21e9 --at pin=-13,-10,-7 --samples 0 --out build/sweep/tran -j $(JOBS)
 	$(VENV)/bin/python -m model.compare build/sweep build/mismatch
+
+# Datasheet table and plots, from a whole run of signoff/cedrim.toml and from make sweep
+datasheet: deps
+	$(VENV)/bin/python scripts/datasheet.py $(RUN) build/sweep/summary.json --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

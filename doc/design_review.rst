@@ -26,7 +26,7 @@ The plan of Cedrim was reviewed before design by reviewers who had no part in it
      - The leak budget took 2.6 mV of Vbe offset per unit of area error. The kit's area draw also scales re and the knee current.
      - blocker
      - Matched devices are separate instances (16 a side in the limiter, 8 in the lower pair, 4 a quad device), and the drawn cells keep one instance a device. The offset deck, benches/offset.sp, run by ``cd benches && SPICE_USERINIT_DIR=../sim ngspice -b offset.sp``, gives 31, 35, 43 and 58 mV per unit of area at 0.1, 0.25, 0.5 and 1 mA per unit (mean magnitude of eight draws).
-     - hd1_mismatch, 16 fixed seeds at tt on the extracted core: worst 32.5 dBc at 21 GHz (seed 5), 39.6 dBc at 17 GHz and 40.4 dBc at 13 GHz. ``make mismatch`` (64 seeds, outside CI): worst 32.4 dBc (seed 5), best 59.0 dBc, on 2026-12-20. The error model and its population of 10,000 are not built.
+     - hd1_mismatch, 16 fixed seeds at tt on the extracted core: worst 32.5 dBc at 21 GHz (seed 5), 39.6 dBc at 17 GHz and 40.4 dBc at 13 GHz. ``make mismatch`` (64 seeds, outside CI): worst 32.4 dBc (seed 5), best 59.0 dBc, on 2026-12-20. The error model's population of 10,000 at tt 21 GHz has its median at 41.7 dBc and one sample in 64 below 33.9 dBc, and the 64 transistor runs (median 42.2 dBc) sit at its 54th percentile in the median (make sweep, 2026-12-20). In the model the lower pair's offset is the largest random term at 21 GHz.
    * - R4
      - Quad emitters carry 2f in common mode, which reaches the output through the buffer's common-mode gain.
      - major
@@ -56,12 +56,12 @@ The plan of Cedrim was reviewed before design by reviewers who had no part in it
      - The model bench makes one transistor run at one tone, so an output pole misplaced by the model passes at 17 GHz while it is 2.5 dB off at 21 GHz.
      - major
      - The model bench must compare with transistor runs at 13, 15, 17, 19 and 21 GHz at typical and report the largest difference.
-     - Not built yet. The rule stands in the error model's row of signoff/pending.
+     - The model bench takes every parameter from block testbenches at each of the five tones, runs the tran circuit at the same five tones and prints the largest difference as p2f_err_db, held at 1.5 dB by model_agreement (0.06 dB in the model bench at tt, signoff sim signoff/cedrim.toml model --corner tt, 2026-12-20; the whole run's figure is in the datasheet). make sweep compares nine points from -13 to -7 dBm at 13, 17 and 21 GHz, largest difference 0.23 dB (21 GHz, -13 dBm).
    * - S2
      - Balun imbalance puts common mode at f on the limiter's tail, which turns into differential 2f and leaks as h2 does. The leak table and the model have no term for it.
      - major
      - The term is real but not the largest one. With 3 dB and 25 degrees of input imbalance the limiter-squarer block bench gave 41.4 dBc at the squarer output at 21 GHz (balanced, 94 dBc), in the first circuit. The model must take a common-mode term from a limiter deck with unbalanced inputs.
-     - Not built yet in the model, listed in signoff/pending. hd1_mismatch holds the whole circuit, term included.
+     - The model takes the limiter's tail admittance at each tone from a limiter testbench run balanced and again with 47 mV of common mode at f on its bases (benches/model/limiter_cm.sp). Alone, the balun's common mode leaves the fundamental 54.8 dBc below 2f at tt 21 GHz, where one sigma of the lower pair's offset gives 42.4 dBc (model bench at tt, make sweep, 2026-12-20). hd1 and hd1_mismatch hold the whole circuit, term included.
    * - C1
      - Squarer output common mode: the centre-tapped coil sat behind the 60 ohm rsil loads, so common mode saw the same 62 ohm as differential mode; output_cm_2f was 20.1 dB and phase_error 11.3 deg at slow_hot 21 GHz.
      - major

@@ -183,6 +183,12 @@ Buffer stand-in in the limiter-squarer bench
 Block benches behind the circuit
    Run for the crossed corners, the balun bench stopped on the squarer's old port list, and the buffer bench still had the buffer's old 50 pH coil and an unloaded copy of the next limiter, whose cascodes printed Vce_max warnings at every step. The stability bench and the squarer's own bench also still had old buffer coils (50 and 162 pH). The balun bench loads the limiter with the stand-in of the squarer's input, the buffer and stability benches have the 80 pH coil of the circuit, the buffer bench the same stand-in behind its next limiter, and the squarer's bench the 80 pH coil. With it the buffer's least mu is 1.069 at fast_cold, against 1.077 with 50 pH. The runs made with the old benches were not used.
 
+Error model
+-----------
+
+Mismatch testbench without draws
+   Run by the model bench, the unit-device mismatch testbench stopped on its own check because every seed gave the same area. The corner's model header carries ``.option seed=1``, which ngspice applies again at each ``reset``, so ``setseed`` was undone. The model's runner drops the seed from the header of that testbench alone, and the testbench still stops when the area spread falls under 0.01.
+
 Limiter layout
 --------------
 

@@ -47,11 +47,14 @@ make check      # the layout, the Python tests, then signoff run on every config
 make pictures   # doc/cedrim_lim.png and doc/cedrim_sq.png from the GDS
 make crossed    # block testbenches at the crossed corners, outside CI (doc/crossed.rst)
 make mismatch   # 64 fixed mismatch seeds at tt and 21 GHz, outside CI
+make check-model  # the error model alone at tt, failing where it predicts the fundamental under 30 dBc
+make sweep      # the model over -13 to -7 dBm, the band and the corners, against transistors, outside CI
+make datasheet  # doc/performance.rst and the datasheet's plots, from a whole run and make sweep
 ```
 
 Each creates a virtual environment in build/venv with the packages in requirements.txt. `make sim CORNER=slow_hot FIN=21e9` runs another corner or tone. CI runs `bash .ci/run`, which installs what it needs, refuses to run without the klayout module or the kit's PCell library, calls `make check` and prints the open items.
 
-The configurations in signoff/ are `cedrim.toml` (every row of the specification on the whole circuit), and `cedrim_lim.toml` and `cedrim_sq.toml` (each drawn cell alone: DRC, LVS, extraction and one row of the project's own, plus the planted layout fault on the squarer). sweeps/ holds the configurations that stay outside CI: the block testbenches at the locked corners on schematics (`blocks.toml`) and with the drawn cells extracted (`drawn.toml`), and at the crossed corners (`crossed.toml`).
+The configurations in signoff/ are `cedrim.toml` (every row of the specification on the whole circuit), and `cedrim_lim.toml` and `cedrim_sq.toml` (each drawn cell alone: DRC, LVS, extraction and one row of the project's own, plus the planted layout fault on the squarer). sweeps/ holds the configurations that stay outside CI: the block testbenches at the locked corners on schematics (`blocks.toml`) and with the drawn cells extracted (`drawn.toml`), at the crossed corners (`crossed.toml`), and the error model alone (`model.toml`, for make check-model and make sweep). The datasheet, doc/datasheet.rst, is the user guide of the IP.
 
 ## Results
 
@@ -93,7 +96,9 @@ One tran run (the whole circuit with the drawn cells extracted and the next doub
 | layout | draw.py, the KLayout script that draws cedrim_lim and cedrim_sq from the kit's PCells, and picture.py, which makes the pictures in doc |
 | benches | the sign-off decks (tran, s11, stab, startup), the drawn cells' own decks (lim, sq, lim_real, with the limiter's shared measurement), the stand-in of the squarer's input and the offset deck |
 | benches/blocks | block testbenches, run through sweeps/ or with `SPICE_USERINIT_DIR=sim ngspice -b` from that folder |
-| scripts | post scripts that turn a run into figures |
+| scripts | post scripts that turn a run into figures, and datasheet.py, which makes the datasheet's table and plots |
+| model | the error model in numpy and scipy, one file a block, its bench, its own check and the sweep comparison |
+| benches/model | the block testbenches from which the model takes its parameters |
 | signoff | the sign-off configurations, the locked limits and the open items |
 | sweeps | configurations of the runs outside CI |
 | tests | pytest tests of the scripts and the drawing, and planted faults under tests/faults |
