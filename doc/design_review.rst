@@ -56,7 +56,7 @@ The plan of Cedrim was reviewed before design by reviewers who had no part in it
      - The model bench makes one transistor run at one tone, so an output pole misplaced by the model passes at 17 GHz while it is 2.5 dB off at 21 GHz.
      - major
      - The model bench must compare with transistor runs at 13, 15, 17, 19 and 21 GHz at typical and report the largest difference.
-     - The model bench takes every parameter from block testbenches at each of the five tones, runs the tran circuit at the same five tones and prints the largest difference as p2f_err_db, held at 1.5 dB by model_agreement (0.06 dB in the model bench at tt, signoff sim signoff/cedrim.toml model --corner tt, 2026-12-20; the whole run's figure is in the datasheet). make sweep compares nine points from -13 to -7 dBm at 13, 17 and 21 GHz, largest difference 0.23 dB (21 GHz, -13 dBm).
+     - The model bench takes every parameter from block testbenches at each of the five tones, runs the tran circuit at the same five tones and prints the largest difference as p2f_err_db, held at 1.5 dB by model_agreement (0.057 dB in the whole signoff run of bash .ci/run on a clean clone of commit edc64f4, 2026-12-20). make sweep compares nine points from -13 to -7 dBm at 13, 17 and 21 GHz, largest difference 0.23 dB (21 GHz, -13 dBm).
    * - S2
      - Balun imbalance puts common mode at f on the limiter's tail, which turns into differential 2f and leaks as h2 does. The leak table and the model have no term for it.
      - major
@@ -86,7 +86,7 @@ The plan of Cedrim was reviewed before design by reviewers who had no part in it
      - Only the squarer's Vce had a row; the limiter cascode peaked 26 mV under vce_max at a crossed corner and the limiter tail dipped to 0.467 V at slow_hot.
      - minor
      - Own rows for the least Vce of the balun, limiter, quad, lower pair and buffer (0.7 V) and of the tails (0.4 V), and the most Vce of the balun, its tail, the limiter, quad and lower pair (1.6 V). The limiter's cascode bias is 0.875 of vcc.
-     - The Vce rows at every corner and tone: limiter 0.716 to 1.573 V, limiter tail at least 0.492 V, buffer at least 0.739 V; the crossed-corner runs of ``make crossed``, tabulated in Crossed corners.
+     - The Vce rows at every corner and tone: limiter 0.716 to 1.572 V, limiter tail at least 0.492 V, buffer at least 0.739 V; the crossed-corner runs of ``make crossed``, tabulated in Crossed corners.
    * - C6
      - The follower added for C2 took its input near vcc, so a tail built like the CC follower's sat at 1.78 V at fast_cold, and with the limiter off the CE node the 550 pH coil gave 7.1 dB of imbalance at slow_hot.
      - major

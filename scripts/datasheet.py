@@ -137,9 +137,9 @@ def plot_model(summary, out):
 
 
 def margin_of(row, value):
-    if "min" in row:
-        return value - row["min"]
-    return row["max"] - value
+    margins = [value - row["min"]] if "min" in row else []
+    margins += [row["max"] - value] if "max" in row else []
+    return min(margins)
 
 
 def performance(table, run_name, out):
@@ -163,7 +163,9 @@ def performance(table, run_name, out):
     for name, row in bounds.items():
         if name not in worst:
             continue
-        limit = (f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}") + f" {row.get('unit', '')}"
+        bounds_text = [f"at least {row['min']:g}"] if "min" in row else []
+        bounds_text += [f"at most {row['max']:g}"] if "max" in row else []
+        limit = " and ".join(bounds_text) + f" {row.get('unit', '')}"
         cells = []
         for corner in CORNERS:
             kept = worst[name].get(corner)

@@ -58,7 +58,7 @@ The configurations in signoff/ are `cedrim.toml` (every row of the specification
 
 ## Results
 
-Figures are from the whole `signoff run signoff/cedrim.toml` of 2026-12-20 (verdict `SIGNOFF OPEN`, with the model rows alone open). In that run the limiter and the squarer are the extracted layout (capacitance only) in every row; the reference, the balun and the buffer are schematic. Worst over 13, 15, 17, 19 and 21 GHz.
+Figures are from the whole `signoff run signoff/cedrim.toml` in `bash .ci/run` on a clean clone of commit edc64f4, 2026-12-20 (verdict `SIGNOFF PASS`, with both stretch rows printed as missed). The datasheet, doc/datasheet.rst, tabulates every row at every corner from the same run. In that run the limiter and the squarer are the extracted layout (capacitance only) in every row; the reference, the balun and the buffer are schematic. Worst over 13, 15, 17, 19 and 21 GHz.
 
 | row | limit | tt | all corners | status | source |
 |---|---|---|---|---|---|
@@ -72,18 +72,21 @@ Figures are from the whole `signoff run signoff/cedrim.toml` of 2026-12-20 (verd
 | supply power | at most 200 mW | 173.7 mW | | met | extracted lim and sq |
 | buffer stability, least mu | at least 1 | 1.094 | 1.069 (fast_cold) | met | schematic buffer |
 | supply current after start-up | at least 20 mA | 52.6 mA | 39.9 mA (slow_cold) | met | extracted lim and sq |
-| model against transistors | at most 1.5 dB | | | not built | |
+| model against transistors, 2f output over 13 to 21 GHz | at most 1.5 dB | 0.057 dB | | met | model and extracted lim and sq |
 | 2f output power, stretch | at least -3 dBm | 0.54 dBm | -6.41 dBm (slow_cold, 21 GHz) | missed | extracted lim and sq |
+| fundamental below 2f met by 99% of the model's mismatch population, stretch | at least 40 dBc | 33.5 dBc (21 GHz) | | missed | model |
 
-The project's own rows hold the findings of the design review: no safe-operating-area warning in any tran run or start-up run, the least and most Vce of every RF group and tail (limiter 0.716 to 1.573 V, quad 0.834 to 1.322 V, lower pair 0.839 to 1.392 V, balun 0.862 to 1.564 V, buffer at least 0.739 V, tails at least 0.492 V), output common mode at 2f at least 25 dB below each side's signal (41.0 dB worst, slow_hot 21 GHz), and the balun's imbalance at f (2.69 dB and 16.4 deg worst, against 3 dB and 25 deg), all met. The buffer's cascodes reach 1.595 V at slow_hot 17 GHz, which no row of their own holds; the SOA row does. signoff/pending lists every open item with its figure.
+The project's own rows hold the findings of the design review: no safe-operating-area warning in any tran run or start-up run, the least and most Vce of every RF group and tail (limiter 0.716 to 1.572 V, quad 0.834 to 1.322 V, lower pair 0.839 to 1.392 V, balun 0.862 to 1.564 V, buffer at least 0.739 V, tails at least 0.492 V), output common mode at 2f at least 25 dB below each side's signal (41.0 dB worst, slow_hot 21 GHz), and the balun's imbalance at f (2.69 dB and 16.4 deg worst, against 3 dB and 25 deg), all met. The buffer's cascodes reach 1.595 V at slow_hot 17 GHz, which no row of their own holds; the SOA row does. signoff/pending lists every open item with its figure.
 
 The drawn cells' own configurations both end in `SIGNOFF PASS` (2026-12-20): cedrim_lim swings 594.8 mV (slow_cold) to 900.1 mV (fast_cold) into a stand-in of the squarer's input at 17 GHz, against at least 581 mV, and cedrim_sq gives 158.5 mV (slow_hot) to 228.1 mV (fast_cold) of 2f at 17 GHz, against at least 110 mV; the planted layout fault (one quad emitter route dropped) fails LVS. The planted crossed-quad fault of the whole circuit still fails p2f_typical, with the layout rebuilt from the patched schematic.
 
 A longer mismatch run, `make mismatch` (`signoff sim signoff/cedrim.toml tran --corner tt --at fin=21e9 --samples 64`, at 21 GHz, the worst tone of the 16-seed run), gave a worst fundamental of 32.4 dBc (seed 5) and a best of 59.0 dBc over 64 fixed seeds on 2026-12-20, against 25 dBc.
 
+The error model (model/, in numpy and scipy) takes every parameter from block testbenches that its bench runs at the corner judged, through the corner's model header and the extracted netlists, and is compared with the tran circuit at all five tones. Its bench took 886 s of CPU time in the run above. `make sweep` (2026-12-20) runs it from -13 to -7 dBm at every corner: it follows the transistors within 0.23 dB over input power at tt, and the 64 transistor runs of `make mismatch` sit at the 54th percentile of its population of 10,000 in the median. The planted unit slip (one lower-pair degeneration resistor ten times too large) makes `make check-model` fail with a predicted 15.2 dBc at 21 GHz; the doubler's section Error model in the datasheet has the rest.
+
 The crossed corners of process, passives, temperature and supply are in doc/crossed.rst (`make crossed`, outside CI). There the limiter cascode falls to 0.663 V at the fast-HBT, high-value-passive, hot, low-supply corner, under the tran bench's 0.7 V floor, and the RF port reaches 460 mV; both are listed in signoff/pending.
 
-One tran run (the whole circuit with the drawn cells extracted and the next doubler's limiter as load, 4 ns at a 0.5 ps step limit, KLU solver) takes 53 s of CPU time at slow_hot and 21 GHz (`make sim CORNER=slow_hot FIN=21e9`, 53 s of wall time on an idle machine). `bash .ci/run` in a fresh clone with an empty HOME took 973 s of wall time on 8 cores on 2026-12-20; the whole `signoff run signoff/cedrim.toml` alone took 14.2 minutes and 106 CPU minutes in an earlier run the same day.
+One tran run (the whole circuit with the drawn cells extracted and the next doubler's limiter as load, 4 ns at a 0.5 ps step limit, KLU solver) takes 53 s of CPU time at slow_hot and 21 GHz (`make sim CORNER=slow_hot FIN=21e9`, 53 s of wall time on an idle machine). `bash .ci/run` in a fresh clone with an empty HOME took 1353 s of wall time on 8 cores on 2026-12-20 (commit edc64f4), of which the rows of `signoff run signoff/cedrim.toml` took 899 s and its two planted faults 264 s.
 
 ![limiter layout](doc/cedrim_lim.png)
 ![squarer layout](doc/cedrim_sq.png)
