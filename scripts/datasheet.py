@@ -67,6 +67,18 @@ def by_tone(table, row_name):
     return found
 
 
+def save(figure, axis, path, xlabel, ylabel, grid=True, **legend):
+    """Label, lay out and write one plot."""
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    if grid:
+        axis.grid(alpha=0.3)
+    axis.legend(**legend)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
 def plot_over_tone(table, out):
     print("datasheet: 2f output over input frequency")
     figure, axis = plt.subplots(figsize=SIZE)
@@ -75,13 +87,7 @@ def plot_over_tone(table, out):
         tones = sorted(p2f[corner])
         axis.plot(tones, [p2f[corner][tone] for tone in tones], "o-", color=COLOURS[corner], label=corner)
     axis.axhline(-8, color="grey", linestyle="--", label="limit")
-    axis.set_xlabel("input frequency (GHz)")
-    axis.set_ylabel("2f output (dBm, 100 ohm)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8, ncol=3)
-    figure.tight_layout()
-    figure.savefig(out / "p2f.png", dpi=100)
-    plt.close(figure)
+    save(figure, axis, out / "p2f.png", "input frequency (GHz)", "2f output (dBm, 100 ohm)", fontsize=8, ncol=3)
 
     print("datasheet: suppression of f and 3f over input frequency")
     figure, axis = plt.subplots(figsize=SIZE)
@@ -93,13 +99,7 @@ def plot_over_tone(table, out):
                       label=f"{'f' if row == 'hd1' else '3f'}, {corner}")
     axis.axhline(30, color="grey", linestyle="--")
     axis.axhline(25, color="grey", linestyle=":")
-    axis.set_xlabel("input frequency (GHz)")
-    axis.set_ylabel("below 2f (dBc)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out / "suppression.png", dpi=100)
-    plt.close(figure)
+    save(figure, axis, out / "suppression.png", "input frequency (GHz)", "below 2f (dBc)", fontsize=7, ncol=2)
 
 
 def plot_model(summary, out):
@@ -113,13 +113,7 @@ def plot_model(summary, out):
         axis.plot(entry["pin_dbm"], entry["p2f_dbm"], "-", color=colour, label=f"model, {tone:g} GHz")
         chosen = sorted((point["pin_dbm"], point["transistor_p2f_dbm"]) for point in points if point["tone_ghz"] == tone)
         axis.plot(*zip(*chosen), "o", color=colour, label=f"transistors, {tone:g} GHz")
-    axis.set_xlabel("input power (dBm, available from 50 ohm)")
-    axis.set_ylabel("2f output (dBm, 100 ohm)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(out / "model_power.png", dpi=100)
-    plt.close(figure)
+    save(figure, axis, out / "model_power.png", "input power (dBm, available from 50 ohm)", "2f output (dBm, 100 ohm)", fontsize=7, ncol=2)
 
     print("datasheet: mismatch population with the transistor samples")
     result = summary["mismatch"]
@@ -128,12 +122,7 @@ def plot_model(summary, out):
     axis.plot(result["transistor_hd1_dbc"], np.zeros(len(result["transistor_hd1_dbc"])), "|", color="tab:red",
               markersize=30, label=f"transistors, {len(result['transistor_hd1_dbc'])} seeds")
     axis.axvline(25, color="grey", linestyle="--", label="limit")
-    axis.set_xlabel(f"fundamental below 2f at tt, {result['tone_ghz']:g} GHz (dBc)")
-    axis.set_ylabel("density")
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "mismatch.png", dpi=100)
-    plt.close(figure)
+    save(figure, axis, out / "mismatch.png", f"fundamental below 2f at tt, {result['tone_ghz']:g} GHz (dBc)", "density", grid=False, fontsize=8)
 
 
 def margin_of(row, value):
