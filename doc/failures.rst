@@ -141,6 +141,9 @@ Resistor current density
 Compression at the fast corners (open)
    The scaled buffer compresses 0.9 to 1.9 dB at 26 and 34 GHz for a squarer output of 155 to 216 mV (buffer bench, typ_hbt_wcs and slow_hbt_bcs_cold), and the chain gives it that much at tt and fast_cold. Degeneration would cost the slow corners the gain that keeps them above -6.5 dBm.
 
+Buffer cascodes under mismatch (open)
+   Read from the run logs of the hd1_mismatch samples of the CI run of commit edc64f4: the npn13G2 card prints SOA warnings for the buffer's cascodes in five of the 48 samples at tt, most in sample 7 at 17 GHz (581 warnings, 1.623 V of most Vce in the window). Without mismatch the cascodes peak at 1.595 V (slow_hot, 17 GHz). The SOA row runs without mismatch, so nothing failed. The cause has not been analysed yet; signoff/pending lists it.
+
 Whole circuit
 -------------
 

@@ -48,23 +48,21 @@ def simulate(folder, tones, transistors, jobs):
     header, netlist = environment("HEADER"), environment("NETLIST")
     folder = Path(folder)
     width, length = blocks.degeneration_size(netlist)
-    jobs_list = {("offsets", None): (blocks.prepare(blocks.DECKS / "offsets.sp", header, netlist, {}), "offsets"),
-                 ("unit_mismatch", None): (blocks.prepare(blocks.DECKS / "unit_mismatch.sp", header, None,
-                                                          {"rdeg_w": width, "rdeg_l": length}, mismatch=True),
-                                           "unit_mismatch")}
+    decks = {("offsets", None): blocks.prepare(blocks.DECKS / "offsets.sp", header, netlist, {}),
+             ("unit_mismatch", None): blocks.prepare(blocks.DECKS / "unit_mismatch.sp", header, None,
+                                                     {"rdeg_w": width, "rdeg_l": length}, mismatch=True)}
     for fin in tones:
         for name in PER_TONE:
-            jobs_list[(name, fin)] = (blocks.prepare(blocks.DECKS / f"{name}.sp", header, netlist, {"fin": fin}), name)
+            decks[(name, fin)] = blocks.prepare(blocks.DECKS / f"{name}.sp", header, netlist, {"fin": fin})
 
     def work(key):
         name, fin = key
         place = folder / (name if fin is None else f"{name}_{fin / 1e9:g}ghz")
         if name == "tran":
             return tran_run(header, netlist, place, fin)
-        deck, title = jobs_list[key]
-        return blocks.run(deck, place, title)
+        return blocks.run(decks[key], place, name)
 
-    keys = list(jobs_list) + ([("tran", fin) for fin in tones] if transistors else [])
+    keys = list(decks) + ([("tran", fin) for fin in tones] if transistors else [])
     # Start the longest runs first, so that the pool ends together
     order = sorted(keys, key=lambda key: ["tran", "core", "front", "limiter_cm", "poles", "offsets",
                                           "unit_mismatch"].index(key[0]))

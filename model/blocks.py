@@ -1,7 +1,6 @@
 """Block testbenches at the judged corner"""
 
 import math
-import os
 import re
 import subprocess
 from collections import Counter
@@ -57,8 +56,7 @@ def prepare(template, header, netlist, parameters, mismatch=False):
     ending = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
     if not ending:
         raise BlockError(f"{template.name}: no .end line")
-    settings = [f".param {name}={value!r}" if isinstance(value, float) else f".param {name}={value}"
-                for name, value in parameters.items()]
+    settings = [f".param {name}={value}" for name, value in parameters.items()]
     cells = [] if netlist is None else [f".include {netlist}"]
     return "\n".join([lines[0], corner_header(header, mismatch).rstrip(), ".option reltol=1e-4", *cells,
                       *body[:ending[-1]], *settings, ".end", ""])
@@ -93,7 +91,7 @@ def run(deck_text, folder, name):
     try:
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
-                                  timeout=TIME_LIMIT_S, env=dict(os.environ))
+                                  timeout=TIME_LIMIT_S)
     except subprocess.TimeoutExpired:
         raise BlockError(f"{deck}: ngspice ran past {TIME_LIMIT_S} s") from None
     except OSError as error:

@@ -1,11 +1,13 @@
 """Model sweeps against the transistors"""
 
-import csv
 import json
 import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from rundata import RunError, run_values  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
 
@@ -14,30 +16,11 @@ class SweepError(Exception):
     """A sweep result is missing or can't be read."""
 
 
-def conditions(where):
-    """The corner and the key=value conditions of a row's place in values.csv."""
-    words = where.split()
-    if not words:
-        raise SweepError(f"an empty place {where!r}")
-    found = {"corner": words[0]}
-    for word in words[1:]:
-        if "=" in word:
-            name, value = word.split("=", 1)
-            found[name] = value
-        else:
-            found.setdefault("other", []).append(word)
-    return found
-
-
 def rows(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path} is missing")
-    with open(path, newline="") as handle:
-        found = [(conditions(row["where"]), float(row["value"])) for row in csv.DictReader(handle) if row["row"] == name]
-    if not found:
-        raise SweepError(f"{path} holds no row {name}")
-    return found
+    try:
+        return [(where, value) for _, where, value in run_values(path, name)]
+    except RunError as error:
+        raise SweepError(str(error)) from None
 
 
 def model_reports(folder):

@@ -1,6 +1,7 @@
 """Run folder reader"""
 
 import argparse
+import csv
 import math
 import os
 import re
@@ -124,3 +125,35 @@ def post_main(name, description, quantity, unit, measure, argv=None):
     for figure, number in results.items():
         print(f"{figure} = {number:.6g}")
     return 0
+
+
+def place(where):
+    """The corner and key=value conditions of a place in a signoff run's values.csv."""
+    words = where.split()
+    if not words:
+        raise RunError(f"an empty place {where!r}")
+    found = {"corner": words[0]}
+    for word in words[1:]:
+        if "=" in word:
+            name, value = word.split("=", 1)
+            found[name] = value
+    return found
+
+
+def run_values(path, name=None):
+    """Rows of a signoff run's values.csv as (row, place, value), all of them or those of one row."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    found = []
+    with open(path, newline="") as handle:
+        for number, row in enumerate(csv.DictReader(handle), 2):
+            if name is not None and row.get("row") != name:
+                continue
+            try:
+                found.append((row["row"], place(row["where"]), float(row["value"])))
+            except (KeyError, TypeError, ValueError):
+                raise RunError(f"{path}:{number}: a row that can't be read") from None
+    if not found:
+        raise RunError(f"{path} holds no row{'' if name is None else ' ' + name}")
+    return found
