@@ -40,11 +40,16 @@ sim: layout
 test: deps
 	$(VENV)/bin/python -m pytest -q tests
 
+# Judge every configuration, then name each verdict and fail if any failed
 signoff: deps
-	@for config in $(CONFIGS); do \
+	@mkdir -p build; : > build/verdicts; \
+	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  { signoff run $$config; echo $$? > build/verdict.status; } 2>&1 | tee build/verdict.log; \
+	  echo "$$config: $$(tail -n 1 build/verdict.log) (exit $$(cat build/verdict.status))" >> build/verdicts; \
+	done; \
+	echo "--- verdicts"; cat build/verdicts; \
+	[ -s build/verdicts ] && ! grep -qv '(exit 0)$$' build/verdicts
 
 check: layout test signoff
 

@@ -1,7 +1,10 @@
 # Cedrim layout
 
+import argparse
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -134,6 +137,18 @@ RESISTOR_GAP = 1.2
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def private_tempdir():
+    """A fresh temporary folder for this drawing alone, removed at the end.
+
+    The kit's PCell library writes preprocessed modules to a fixed name under tempfile.gettempdir() and deletes
+    them after loading, so two drawings that share the system's folder can delete each other's modules.
+    """
+    folder = tempfile.mkdtemp(prefix="cedrim-draw-")
+    tempfile.tempdir = folder
+    os.environ["TMPDIR"] = folder
+    return folder
 
 
 def load_klayout():
@@ -1109,17 +1124,25 @@ def draw_squarer(db, schematic):
     return sheet
 
 
-def main():
-    db = load_klayout()
-    OUT.mkdir(parents=True, exist_ok=True)
-    for cell, draw in (("cedrim_lim", draw_limiter), ("cedrim_sq", draw_squarer)):
-        schematic = read_schematic(ROOT / "cells" / f"{cell}.spice", cell)
-        sheet = draw(db, schematic)
-        missing = sorted(set(schematic) - sheet.placed)
-        if missing:
-            sys.exit(f"draw.py: {cell} has no place for {' '.join(missing)}")
-        sheet.layout.write(str(OUT / f"{cell}.gds"))
-        print(f"draw.py: wrote {OUT / f'{cell}.gds'}")
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw cedrim_lim and cedrim_sq from the kit's PCells")
+    parser.add_argument("--out", type=Path, default=OUT, help="folder of the GDS files")
+    out = parser.parse_args(argv).out
+
+    temporary = private_tempdir()
+    try:
+        db = load_klayout()
+        out.mkdir(parents=True, exist_ok=True)
+        for cell, draw in (("cedrim_lim", draw_limiter), ("cedrim_sq", draw_squarer)):
+            schematic = read_schematic(ROOT / "cells" / f"{cell}.spice", cell)
+            sheet = draw(db, schematic)
+            missing = sorted(set(schematic) - sheet.placed)
+            if missing:
+                sys.exit(f"draw.py: {cell} has no place for {' '.join(missing)}")
+            sheet.layout.write(str(out / f"{cell}.gds"))
+            print(f"draw.py: wrote {out / f'{cell}.gds'}")
+    finally:
+        shutil.rmtree(temporary, ignore_errors=True)
 
 
 if __name__ == "__main__":

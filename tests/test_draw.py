@@ -150,3 +150,28 @@ def test_unbalanced_quad_rows_are_caught():
     assert places["1"] != places["4"]
     slots = "d 1 2 3 4 4 3 2 1 d".split()
     assert [QUAD_SWAP[slot] for slot in reversed(slots)] != slots
+
+
+# Two drawings at once, as signoff starts them when it builds one fault while it runs another
+
+def test_two_drawings_at_once(tmp_path):
+    import subprocess
+    import sys
+
+    import klayout.db as db
+
+    for attempt in range(8):
+        folders = [tmp_path / f"run{attempt}_{side}" for side in "ab"]
+        print(f"drawing into {folders[0].name} and {folders[1].name} together")
+        runs = [subprocess.Popen([sys.executable, str(ROOT / "layout" / "draw.py"), "--out", str(folder)],
+                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+                for folder in folders]
+        for run in runs:
+            output = run.communicate(timeout=120)[0]
+            assert run.returncode == 0, output
+        for folder in folders:
+            for cell in ("cedrim_lim", "cedrim_sq"):
+                layout = db.Layout()
+                layout.read(str(folder / f"{cell}.gds"))
+                assert layout.top_cell().name == cell
+                assert layout.top_cell().bbox().area() > 0
