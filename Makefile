@@ -13,7 +13,7 @@ MISMATCH_SAMPLES ?= 64
 RUN ?= build/signoff/cedrim
 RUN_NAME ?= the whole signoff run in $(RUN)
 
-.PHONY: all deps layout pictures sim test check signoff crossed mismatch check-model sweep datasheet clean
+.PHONY: all deps layout pictures sim survey test check signoff crossed mismatch check-model sweep datasheet clean
 
 all: check
 
@@ -36,6 +36,11 @@ pictures: layout
 # Whole circuit at one corner and tone
 sim: layout
 	signoff sim signoff/cedrim.toml tran --corner $(CORNER) --at fin=$(FIN) --samples 0
+
+# Vce of every npn13G2 of the whole circuit over the tran window, at one corner and tone
+SURVEY ?= sweeps/survey.toml
+survey: layout
+	signoff sim $(SURVEY) survey --corner $(CORNER) --at fin=$(FIN) --samples 0 --out build/survey/$(CORNER)_$(FIN)
 
 test: deps
 	$(VENV)/bin/python -m pytest -q tests

@@ -56,10 +56,13 @@ def prepare(template, header, netlist, parameters, mismatch=False):
     ending = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
     if not ending:
         raise BlockError(f"{template.name}: no .end line")
-    settings = [f".param {name}={value}" for name, value in parameters.items()]
+    # Move the header's parameters (the corner's vdd) after the testbench's own defaults, which would override them
+    corner = corner_header(header, mismatch).splitlines()
+    header_parameters = [line for line in corner if line.lower().startswith(".param")]
+    corner = [line for line in corner if not line.lower().startswith(".param")]
+    settings = header_parameters + [f".param {name}={value}" for name, value in parameters.items()]
     cells = [] if netlist is None else [f".include {netlist}"]
-    return "\n".join([lines[0], corner_header(header, mismatch).rstrip(), ".option reltol=1e-4", *cells,
-                      *body[:ending[-1]], *settings, ".end", ""])
+    return "\n".join([lines[0], *corner, ".option reltol=1e-4", *cells, *body[:ending[-1]], *settings, ".end", ""])
 
 
 def read_figures(text, source):

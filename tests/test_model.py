@@ -116,15 +116,17 @@ def test_deck_preparation(tmp_path):
     print("a testbench gets the corner header and netlist in place of its kit and leaf cells")
     template = tmp_path / "bench.sp"
     template.write_text("Title\n.include ../blocks/kit_tt.spice\n.include ../../cells/cedrim_sq.spice\n"
-                        ".include ../../cells/coil.spice\n.lib cornerHBT.lib hbt_typ\n.param fin=17e9\n.end\n")
+                        ".include ../../cells/coil.spice\n.lib cornerHBT.lib hbt_typ\n.param vdd=3.3 fin=17e9\n.end\n")
     header = tmp_path / "header.spice"
-    header.write_text(".lib /kit/cornerHBT.lib hbt_typ\n.lib /kit/cornerDIO.lib dio_tt\n")
+    header.write_text(".lib /kit/cornerHBT.lib hbt_typ\n.lib /kit/cornerDIO.lib dio_tt\n.param vdd=3.465\n")
     text = blocks.prepare(template, header, tmp_path / "cells.spice", {"fin": 21e9})
     lines = text.splitlines()
     assert lines[0] == "Title"
     assert not any("kit_tt" in line or "cedrim_sq" in line or "cornerHBT.lib hbt_typ" == line[-22:] for line in lines[2:])
     assert f".include {tmp_path / 'cells.spice'}" in lines
-    assert lines.index(".param fin=17e9") < lines.index(".param fin=21000000000.0") < lines.index(".end")
+    assert lines.index(".param vdd=3.3 fin=17e9") < lines.index(".param fin=21000000000.0") < lines.index(".end")
+    print("the corner's supply comes after the testbench's default, so that it holds")
+    assert lines.index(".param vdd=3.3 fin=17e9") < lines.index(".param vdd=3.465") < lines.index(".end")
     mismatched = blocks.prepare(template, header, None, {}, mismatch=True)
     assert ".lib /kit/cornerHBT.lib hbt_typ_mismatch" in mismatched
     assert ".lib /kit/cornerDIO.lib dio_tt" in mismatched
