@@ -9,7 +9,7 @@ Cedrim at one input tone
 .include ../cells/cedrim.spice
 .include squarer_input.spice
 .param vdd=3.3 fin=17e9 pin=-10
-.option warn=1 maxwarns=1000
+.option warn=1 maxwarns=100000
 * The KLU solver factors the extracted netlist 2.3 times faster than the default one. Over the whole signoff
 * run of 2026-12-20 (558 figures) it agreed with the default solver within 0.001 dB.
 .option klu

@@ -13,18 +13,46 @@ xm4c gate cascode source4 vcc sg13_hv_pmos w=100u l=1u ng=10 as=22p ad=19p ps=12
 xqshift gate gate cascode gnd npn13G2 Nx=1
 
 * Delta-Vbe core
-* one unit against eight separate units, each with its own mismatch draw
-xq1 base base gnd gnd npn13G2 Nx=1
-xq2a collector2 base emitter2 gnd npn13G2 Nx=1
-xq2b collector2 base emitter2 gnd npn13G2 Nx=1
-xq2c collector2 base emitter2 gnd npn13G2 Nx=1
-xq2d collector2 base emitter2 gnd npn13G2 Nx=1
-xq2e collector2 base emitter2 gnd npn13G2 Nx=1
-xq2f collector2 base emitter2 gnd npn13G2 Nx=1
-xq2g collector2 base emitter2 gnd npn13G2 Nx=1
-xq2h collector2 base emitter2 gnd npn13G2 Nx=1
-* 302 ohm: 200 uA at 27 C from the 60 mV delta-Vbe
-xrptat emitter2 gnd gnd rppd w=4u l=4.38u
+* Four units against 32, each a separate instance with its own area draw, so that the delta-Vbe
+* and every tail current move about 3% sigma under mismatch instead of the 6% of one unit against eight.
+xq1a base base gnd gnd npn13G2 Nx=1
+xq1b base base gnd gnd npn13G2 Nx=1
+xq1c base base gnd gnd npn13G2 Nx=1
+xq1d base base gnd gnd npn13G2 Nx=1
+xq2aa collector2 base emitter2 gnd npn13G2 Nx=1
+xq2ab collector2 base emitter2 gnd npn13G2 Nx=1
+xq2ac collector2 base emitter2 gnd npn13G2 Nx=1
+xq2ad collector2 base emitter2 gnd npn13G2 Nx=1
+xq2ae collector2 base emitter2 gnd npn13G2 Nx=1
+xq2af collector2 base emitter2 gnd npn13G2 Nx=1
+xq2ag collector2 base emitter2 gnd npn13G2 Nx=1
+xq2ah collector2 base emitter2 gnd npn13G2 Nx=1
+xq2ba collector2 base emitter2 gnd npn13G2 Nx=1
+xq2bb collector2 base emitter2 gnd npn13G2 Nx=1
+xq2bc collector2 base emitter2 gnd npn13G2 Nx=1
+xq2bd collector2 base emitter2 gnd npn13G2 Nx=1
+xq2be collector2 base emitter2 gnd npn13G2 Nx=1
+xq2bf collector2 base emitter2 gnd npn13G2 Nx=1
+xq2bg collector2 base emitter2 gnd npn13G2 Nx=1
+xq2bh collector2 base emitter2 gnd npn13G2 Nx=1
+xq2ca collector2 base emitter2 gnd npn13G2 Nx=1
+xq2cb collector2 base emitter2 gnd npn13G2 Nx=1
+xq2cc collector2 base emitter2 gnd npn13G2 Nx=1
+xq2cd collector2 base emitter2 gnd npn13G2 Nx=1
+xq2ce collector2 base emitter2 gnd npn13G2 Nx=1
+xq2cf collector2 base emitter2 gnd npn13G2 Nx=1
+xq2cg collector2 base emitter2 gnd npn13G2 Nx=1
+xq2ch collector2 base emitter2 gnd npn13G2 Nx=1
+xq2da collector2 base emitter2 gnd npn13G2 Nx=1
+xq2db collector2 base emitter2 gnd npn13G2 Nx=1
+xq2dc collector2 base emitter2 gnd npn13G2 Nx=1
+xq2dd collector2 base emitter2 gnd npn13G2 Nx=1
+xq2de collector2 base emitter2 gnd npn13G2 Nx=1
+xq2df collector2 base emitter2 gnd npn13G2 Nx=1
+xq2dg collector2 base emitter2 gnd npn13G2 Nx=1
+xq2dh collector2 base emitter2 gnd npn13G2 Nx=1
+* 281 ohm: 200 uA at 27 C from the delta-Vbe of the two unit densities
+xrptat emitter2 gnd gnd rppd w=4u l=4.07u
 * 1.36 kohm: 0.27 V drop centres the core's Vce between 0.9 and 1.4 V over the corners
 xrdrop cascode collector2 gnd rppd w=2u l=10.2u
 

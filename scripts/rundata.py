@@ -77,9 +77,16 @@ def soa_warnings(log, deck, after=0.0, marker=None):
         if not path.is_file():
             raise RunError(f"{path} is missing")
     options = " ".join(re.findall(r"(?im)^\s*\.option\b(.*)$", deck.read_text(errors="replace"))).lower()
-    if not re.search(r"\bwarn\s*=\s*1\b", options) or not re.search(r"\bmaxwarns\s*=\s*\d{3,}", options):
+    cap = re.search(r"\bmaxwarns\s*=\s*(\d{3,})\b", options)
+    if not re.search(r"\bwarn\s*=\s*1\b", options) or not cap:
         raise RunError(f"{deck} does not set warn=1 and maxwarns of 100 or more, so its warnings can't be counted")
     text = log.read_text(errors="replace")
+
+    # ngspice stops printing once an analysis reaches maxwarns, so a count at the cap is no count
+    for analysis in text.split("No. of Data Rows"):
+        printed = analysis.count("has exceeded")
+        if printed >= int(cap[1]):
+            raise RunError(f"{log}: an analysis printed {printed} warnings, maxwarns = {cap[1]}, so later ones were lost")
     if marker is not None:
         if marker not in text:
             raise RunError(f"{log} lacks the line {marker!r}")

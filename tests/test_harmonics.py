@@ -184,6 +184,16 @@ def test_warnings_are_counted(tmp_path, capsys):
     assert code == 0 and values["soa_warnings"] == 3
 
 
+def test_warnings_at_the_cap_fail(tmp_path, capsys):
+    print("warnings that reach maxwarns can't be counted, so the run fails")
+    write_run(tmp_path, synthetic(), warnings=100, deck_options=".option warn=1 maxwarns=100")
+    code, values = run_main(tmp_path, capsys)
+    assert code != 0 and not values
+    write_run(tmp_path, synthetic(), warnings=99, deck_options=".option warn=1 maxwarns=100")
+    code, values = run_main(tmp_path, capsys)
+    assert code == 0 and values["soa_warnings"] == 99
+
+
 @pytest.mark.parametrize("damage", ["no data", "garbled", "short row", "missing vector", "no vce", "no log", "no warn option",
                                     "unfinished", "incoherent", "short window", "nan"])
 def test_bad_runs_fail(tmp_path, capsys, damage):

@@ -38,15 +38,16 @@ def write_table(path, vectors):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
 
 
-def write_run(folder, ramped, forced, warnings=(), marker=True):
+def write_run(folder, ramped, forced, warnings=(), marker=True, forced_warnings=0, cap=1000):
     write_table(folder / "ramp.dat", ramped)
     write_table(folder / "forced.dat", forced)
-    lines = ["No. of Data Rows : 1001"]
+    lines = [f"Instance: q.x Model: m Time: {1e-7:.4e} |Vce|=1.65 has exceeded Vce_max=1.6"] * forced_warnings
+    lines += ["No. of Data Rows : 1001"]
     lines += [startup.MARKER] * marker
     lines += [f"Instance: q.x Model: m Time: {time:.4e} |Vce|=1.65 has exceeded Vce_max=1.6" for time in warnings]
     lines += ["No. of Data Rows : 4001"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
-    (folder / "run.sp").write_text("* startup\n.option warn=1 maxwarns=1000\n")
+    (folder / "run.sp").write_text(f"* startup\n.option warn=1 maxwarns={cap}\n")
 
 
 def run_main(folder, capsys):
@@ -95,6 +96,18 @@ def test_warnings_after_the_ramp_only(tmp_path, capsys):
     write_run(tmp_path, ramped_run(), forced_run(), warnings=(0.5e-9, 0.5e-6, 1.5e-6, 2.0e-6))
     code, values = run_main(tmp_path, capsys)
     assert code == 0 and values["soa_warnings"] == 2
+
+
+def test_warnings_at_the_cap_fail(tmp_path, capsys):
+    print("a ramped run that reaches maxwarns during the ramp prints none after it, so nothing can be counted")
+    write_run(tmp_path, ramped_run(), forced_run(), warnings=[0.5e-9] * 100, cap=100)
+    code, values = run_main(tmp_path, capsys)
+    assert code != 0 and not values
+
+    print("the cap holds for each analysis, so 60 warnings in each of the two runs still count")
+    write_run(tmp_path, ramped_run(), forced_run(), warnings=[1.5e-6] * 60, forced_warnings=60, cap=100)
+    code, values = run_main(tmp_path, capsys)
+    assert code == 0 and values["soa_warnings"] == 60
 
 
 @pytest.mark.parametrize("damage", ["no ramp data", "no forced data", "no marker", "short run", "garbled", "dead forced run", "no core"])

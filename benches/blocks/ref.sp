@@ -31,7 +31,7 @@ ikick 0 xref.base pulse(0 0 {ramp} 1n 1n 20n 1)
 .save i(vcc) i(vsbal) i(vslim) i(vssq) i(vsbuf) v(ibuf)
 .save @n.xref.xstart.nsg13_hv_nmos[ids] @n.xref.xmpull.nsg13_hv_pmos[ids]
 .save @n.xref.xmsense.nsg13_hv_pmos[ids] @n.xref.xm4.nsg13_hv_pmos[ids]
-.save @q.xref.xq1.qnpn13g2[ic]
+.save @q.xref.xq1a.qnpn13g2[ic] @q.xref.xq1b.qnpn13g2[ic] @q.xref.xq1c.qnpn13g2[ic] @q.xref.xq1d.qnpn13g2[ic]
 
 .control
 * Read the ramp back from the source and set the windows after it
@@ -57,7 +57,7 @@ set tramp = "$&tramp"
 echo "startup: $tramp s ramp"
 tran $tstep $tstop 0 $tmax
 let icc = -i(vcc)
-let core = @q.xref.xq1.qnpn13g2[ic] + abs(@n.xref.xm4.nsg13_hv_pmos[ids])
+let core = @q.xref.xq1a.qnpn13g2[ic] + @q.xref.xq1b.qnpn13g2[ic] + @q.xref.xq1c.qnpn13g2[ic] + @q.xref.xq1d.qnpn13g2[ic] + abs(@n.xref.xm4.nsg13_hv_pmos[ids])
 let inject = abs(@n.xref.xstart.nsg13_hv_nmos[ids])
 let branch = inject + abs(@n.xref.xmpull.nsg13_hv_pmos[ids]) + abs(@n.xref.xmsense.nsg13_hv_pmos[ids])
 meas tran icc_min min icc from=$tfirst to=$tstop
