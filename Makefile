@@ -13,7 +13,7 @@ MISMATCH_SAMPLES ?= 64
 RUN ?= build/signoff/cedrim
 RUN_NAME ?= the whole signoff run in $(RUN)
 
-.PHONY: all deps layout pictures sim survey test check signoff crossed mismatch check-model sweep datasheet clean
+.PHONY: all deps layout pictures sim survey between test check signoff crossed mismatch check-model sweep datasheet clean
 
 all: check
 
@@ -41,6 +41,10 @@ sim: layout
 SURVEY ?= sweeps/survey.toml
 survey: layout
 	signoff sim $(SURVEY) survey --corner $(CORNER) --at fin=$(FIN) --samples 0 --out build/survey/$(CORNER)_$(FIN)
+
+# The same survey at supplies and temperatures between the locked corners, outside CI (doc/crossed.rst)
+between: layout
+	signoff sim sweeps/between.toml survey --at fin=13e9,21e9 --samples 0 --out build/between -j $(JOBS)
 
 test: deps
 	$(VENV)/bin/python -m pytest -q tests
@@ -74,7 +78,7 @@ check-model: layout
 # Model over input power, tone and corner, transistors over input power at typical, and the
 # 64-seed transistor runs placed in the model's population, outside CI
 sweep: layout mismatch
-	MODEL_JOBS=2 signoff sim sweeps/model.toml sweep --corner tt,slow_cold,slow_hot,fast_cold --samples 0 --out build/sweep/model -j $(JOBS)
+	MODEL_JOBS=2 signoff sim sweeps/model.toml sweep --corner tt,slow_cold,slow_hot,fast_cold,fast_hot --samples 0 --out build/sweep/model -j $(JOBS)
 	signoff sim signoff/cedrim.toml tran --corner tt --at fin=13e9,17e9,21e9 --at pin=-13,-10,-7 --samples 0 --out build/sweep/tran -j $(JOBS)
 	$(VENV)/bin/python -m model.compare build/sweep build/mismatch
 

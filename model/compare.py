@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from rundata import RunError, run_values  # noqa: E402
 
-CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 
 
 class SweepError(Exception):

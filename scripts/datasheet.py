@@ -17,8 +17,8 @@ import numpy as np  # noqa: E402
 from rundata import RunError, run_values  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
-COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red", "fast_cold": "tab:green"}
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
+COLOURS = {"tt": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red", "fast_cold": "tab:green", "fast_hot": "tab:orange"}
 SIZE = (6.0, 3.6)
 
 
