@@ -206,6 +206,9 @@ def main(argv=None):
 
     figures, lines = report(found, arguments.shown)
     (folder / "survey.txt").write_text("\n".join(lines) + "\n")
+    (folder / "survey.csv").write_text("device,collector,base,emitter,vce_min,vce_max\n" + "".join(
+        f"{path},{collector},{base},{emitter},{least:.4f},{most:.4f}\n"
+        for path, collector, base, emitter, least, most in found))
     for line in lines:
         print(f"survey: {line}", file=sys.stderr)
     for name, value in figures.items():
