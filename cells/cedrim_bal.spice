@@ -61,8 +61,10 @@ xrcc_base couple_cc base_cc gnd rppd w=2u l=0.4u
 xrbcc bias_cc base_cc gnd rppd w=2u l=15u
 * Nx=4 at 3.3 mA. At Nx=2 its base resistance cost 1 dB into the limiter at slow_hot 21 GHz.
 xqcc collector_cc base_cc outp gnd npn13G2 Nx=4
-* 260 ohm collector drop keeps Vce under 1.6 V at fast_cold, 4 um wide for the 1.2 mA/um rppd limit
-xrcc vcc collector_cc gnd rppd w=4u l=3.7u
+* A diode, not a resistor, drops the collector. The emitter sits a Vbe and a PTAT drop below the chain top, so
+* with a Vbe above the collector the Vce stays near 1.1 V at every supply and temperature, where 260 ohm of PTAT
+* drop spread it from 0.76 V (fast_hot) to 1.42 V (slow_cold). Nx=2 at 3.3 mA.
+xqccdrop vcc vcc collector_cc gnd npn13G2 Nx=2
 * 1 pF holds the collector still at RF
 xccc_bypass collector_cc gnd cap_cmim w=26u l=26u
 
@@ -78,8 +80,9 @@ xrtail emitter_tail gnd gnd rppd w=6u l=3.05u
 * Cascode and follower base bias
 * The cascode base sits one Vbe below vcc, not a PTAT drop, because the CE-cascode stack has
 * little to spare at fast_cold and slow_hot and a PTAT drop moves 0.45 V across the corners.
-* Nx=4 at 140 uA, 0.76 V
-xqchain_top vcc vcc base_cascode gnd npn13G2 Nx=4
+* Nx=10 at 140 uA, 0.74 V. The low density lifts the cascode base 20 mV, which takes the cascode from 1.54
+* to 1.52 V at slow_cold while the CE reaches 1.46 V at fast_hot.
+xqchain_top vcc vcc base_cascode gnd npn13G2 Nx=10
 * 1 pF
 xcbcascode base_cascode gnd cap_cmim w=26u l=26u
 * 2.1 kohm, 0.3 V from the cascode base to the follower's base bias
