@@ -48,9 +48,13 @@ xrmc ibias mc gnd rppd w=1u l=7.4u
 * one unit at 200 uA, 0.13 V of degeneration
 xqm mc bus em gnd npn13G2 Nx=1
 xrm em gnd gnd rppd w=2u l=4.6u
-* a diode and 1.5 kohm hold the helper's Vce at 1.1 to 1.5 V
+* The helper's collector hangs one diode below vcc, so its Vce grows with the supply and as Vbe falls when
+* hot. The bleeder's current grows the same way, and its drop in xrhc holds the helper at 0.8 to 1.3 V.
 xqhd vcc vcc hd gnd npn13G2 Nx=1
-xrhc hd hc gnd rppd w=1u l=5.6u
+* 2.3 kohm, 0.22 mA of helper and bleeder current at tt
+xrhc hd hc gnd rppd w=1u l=8.6u
+* 19 kohm bleeder, 0.1 mA at tt
+xrhb hc gnd gnd rppd w=0.5u l=38u
 * one unit, it carries the pull-down and the tail's base current
 xqh hc ibias bus gnd npn13G2 Nx=1
 * 110 uA of pull-down keeps the helper conducting

@@ -103,12 +103,13 @@ SQUARER_BAND = [
     ("xqhd", {"c": "up", "e": "down", "b": "c"}),
 ]
 # The squarer's band moves this far right of the axis, so that no tab or pin lands on a line that rises into it
-BAND_SHIFT = 3.0
+BAND_SHIFT = 4.5
 SQUARER_STACK = [
     ("xrsup", "lowerbias", "vcc"),
     ("xrrep", "gnd", "replica"),
     ("xrpd", "bus", "gnd"),
     ("xrqb", "qbias", "gnd"),
+    ("xrhb", "gnd", "hc"),
 ]
 
 # Heights in um: the squarer's rows from the resistor pins below them, its tracks from their rows. The
