@@ -10,11 +10,18 @@ xrlop lop qbias gnd rppd w=6u l=0.9u
 xrlon lon qbias gnd rppd w=6u l=0.9u
 
 * Quad base bias
-* 0.88 of vcc. The lower pair's emitters sit one Vbe up, so a lower quad base squeezes the
-* lower pair at slow_cold, and a higher one the quad at slow_hot.
-xrqt vcc qbias gnd rppd w=1u l=3.6u
-xrqb qbias gnd gnd rppd w=1u l=29u
-* 387 fF, 0.34 ns with the divider
+* Three diodes under the divider set qbias near 0.56 vcc plus 1.3 Vbe. It falls with the quad's Vbe when hot
+* and follows the supply less than a plain divider, so the quad's emitters sit lower at fast_hot and higher
+* at slow_cold. That keeps the lower pair under 1.5 V at fast_hot without squeezing it at slow_cold.
+* 1.35 kohm, 0.28 mA at tt
+xrqt vcc qbias gnd rppd w=1u l=5u
+* 1.74 kohm puts qbias at 2.92 V at tt
+xrqb qbias qd1 gnd rppd w=1u l=6.5u
+* one unit each, near half the quad's current density
+xqd1 qd1 qd1 qd2 gnd npn13G2 Nx=1
+xqd2 qd2 qd2 qd3 gnd npn13G2 Nx=1
+xqd3 qd3 qd3 gnd gnd npn13G2 Nx=1
+* 387 fF, 0.31 ns with the divider
 xcqb qbias gnd cap_cmim w=16u l=16u
 
 * RF low-pass and divider

@@ -101,14 +101,17 @@ SQUARER_BAND = [
     ("xqh", {"c": "up", "b": "down", "e": "down"}),
     ("xrhc", "hd", "hc"),
     ("xqhd", {"c": "up", "e": "down", "b": "c"}),
+    ("xrqb", "qbias", "qd1"),
+    ("xqd1", {"c": "up", "e": "down", "b": "c"}),
+    ("xqd2", {"c": "up", "e": "down", "b": "c"}),
+    ("xqd3", {"c": "up", "e": "down", "b": "c"}),
 ]
 # The squarer's band moves this far right of the axis, so that no tab or pin lands on a line that rises into it
-BAND_SHIFT = 4.5
+BAND_SHIFT = 17.75
 SQUARER_STACK = [
     ("xrsup", "lowerbias", "vcc"),
     ("xrrep", "gnd", "replica"),
     ("xrpd", "bus", "gnd"),
-    ("xrqb", "qbias", "gnd"),
     ("xrhb", "gnd", "hc"),
 ]
 
