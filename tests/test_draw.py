@@ -139,6 +139,21 @@ def test_port_networks_match_side_to_side():
         assert p_sizes == n_sizes
 
 
+def test_squarer_bias_entries_match_the_schematic():
+    devices = squarer()
+    for entry in draw.SQUARER_BAND + draw.SQUARER_STACK:
+        model, nets, _ = devices[entry[0]]
+        if model == "npn13G2":
+            terminals = dict(zip("cbe", nets))
+            for terminal, way in entry[1].items():
+                if way in terminals:
+                    assert terminals[terminal] == terminals[way], f"{entry[0]} ties {terminal} to {way}"
+        elif len(entry) == 3:
+            assert set(nets[:2]) == set(entry[1:]), f"{entry[0]} joins {nets[:2]}"
+    names = [entry[0] for entry in draw.SQUARER_BAND + draw.SQUARER_STACK]
+    assert len(names) == len(set(names))
+
+
 def test_family_keeps_numeric_order():
     devices = {name: ("npn13G2", [], {}) for name in ("xqlp10", "xqlp2", "xqlp1", "xqld1", "xqlpx")}
     assert draw.family(devices, "xqlp") == ["xqlp1", "xqlp2", "xqlpx", "xqlp10"]
