@@ -101,14 +101,18 @@ SQUARER_BAND = [
     ("xqh", {"c": "up", "b": "down", "e": "down"}),
     ("xrhc", "hd", "hc"),
     ("xqhd", {"c": "up", "e": "down", "b": "c"}),
+    ("xrqb", "qbias", "qd1"),
+    ("xqd1", {"c": "up", "e": "down", "b": "c"}),
+    ("xqd2", {"c": "up", "e": "down", "b": "c"}),
+    ("xqd3", {"c": "up", "e": "down", "b": "c"}),
 ]
 # The squarer's band moves this far right of the axis, so that no tab or pin lands on a line that rises into it
-BAND_SHIFT = 3.0
+BAND_SHIFT = 17.75
 SQUARER_STACK = [
     ("xrsup", "lowerbias", "vcc"),
     ("xrrep", "gnd", "replica"),
     ("xrpd", "bus", "gnd"),
-    ("xrqb", "qbias", "gnd"),
+    ("xrhb", "gnd", "hc"),
 ]
 
 # Heights in um: the squarer's rows from the resistor pins below them, its tracks from their rows. The
