@@ -15,6 +15,12 @@ Start-up stall at fast_cold
 Start-up pull point
    The level-shift diode blocks a pull on the mirror gate, so the start-up pulls the cascode gates through 10 kohm.
 
+One core unit against eight
+   One npn13G2 instance carries the whole area draw of its side, so the reference's output current spread 8.8% (sigma over mean) over 16 fixed seeds at tt, and every tail with it. Four separate units against 32 give 3.5% (reference testbench, ``signoff sim signoff/cedrim.toml ref --corner tt --samples 16``, 2026-12-20). At the lower densities the delta-Vbe fell and the output dropped from 200.2 to 186.6 uA with the old 302 ohm, so the PTAT resistor is now 4.07 um long (281 ohm), which gives 200.2 uA.
+
+Start-up stall with the split core
+   With 36 core units the ramped start-up run at fast_hot (1 ns ramp) stopped on "timestep too small" in the level-shift device at 38 ns, while the core came up. The same run with a 0.5 ns step limit, instead of 2 ns, finishes and starts the reference, so the startup testbench now limits the step to 0.5 ns after a short ramp.
+
 Balun
 -----
 
@@ -41,6 +47,12 @@ Drive into the limiter
 
 Follower tail at a crossed corner
    With 150 ohm of PTAT drop in its collector, the CE-side follower's tail reached 1.587 V at the slow-HBT, low-resistance, cold, high-supply crossed corner. 170 ohm gives 1.53 V there, and leaves 0.78 V at slow_hot and 0.46 V at the fast-HBT, high-resistance, hot, low-supply crossed corner.
+
+CC follower at the hot, high-supply corner
+   With 260 ohm of PTAT drop in its collector, the CC follower's Vce ran from 0.76 V at fast_hot to 1.42 V at slow_cold, because its emitter sits a fixed drop below vcc. A diode in place of the resistor holds it between 0.91 and 1.16 V at fast_hot, slow_cold and fast_cold (survey, 13 GHz).
+
+Balun cascode at slow_cold (open)
+   The balun's cascode peaks at 1.539 V at slow_cold 13 GHz, over the 1.5 V aim. Its Vce is two Vbe less the load's PTAT drop, so the slow HBT at -20 C gives the most, while the CE under it peaks at 1.43 V at fast_hot. Attempt 1: the chain-top diode at Nx=10 in place of Nx=4 lifts the cascode base by 20 mV and gives 1.518 V, with the CE at 1.46 V at fast_hot (kept). A pure PTAT drop in place of the diode was worked by hand and would take the CE to about 1.67 V at fast_cold.
 
 Balun 2f at 21 GHz (open)
    The differential 2f at the limiter's bases was -31.6 to -33.6 dBc at 21 GHz, and -34.7 dBc into a linear stand-in of the limiter at slow_hot, so most of it was the balun's own distortion. More follower current (4.3 and 5.3 mA) and 0.9 dB less imbalance moved it by 1 dB or less, and Nx=2 followers gave up to 3 dB at a cost of 0.8 dB of drive. The CC tail's collector capacitance sits on its output, while the CE side's tail hides behind its collector drop. 40 fF of cap_cmim on the CE follower's output stands in for it and brings the 2f at 21 GHz to -35.1 to -40.6 dBc, which raised hd1 at tt 21 GHz from 39.3 to 51.0 dBc. The leak budget's -50 dBc is not met at any tone.
@@ -164,6 +176,15 @@ Run time of the extracted tran bench
 
 Testbenches
 -----------
+
+Drawings that raced
+   The kit's PCell library writes its preprocessed modules to a fixed name in the system's temporary folder and deletes them after loading. Two drawings at once, as signoff runs them when it builds one planted fault while it runs another's command, then failed with FileNotFoundError for bondpad_code_pre.py: 1 in 20 pairs of the old script here. Each drawing now gives the library a temporary folder of its own, and a test draws eight pairs at once into separate folders.
+
+Block testbenches at 3.3 V
+   The error model's runner put the corner's ``.param vdd`` ahead of each testbench's own default of 3.3 V, which overrode it. Every block testbench of the model bench and of ``make sweep`` ran at 3.3 V at every corner, and the Vce survey read the squarer's helper at 1.49 V at fast_hot instead of 1.654 V. The corner's parameters now come after the testbench's. The model at tt was not affected.
+
+Warnings silenced at the cap
+   ngspice stops printing warnings once an analysis reaches maxwarns. At fast_hot the 1 ns start-up run printed its 1000 warnings in the first microsecond, so the count after it read 0, and every tran run there read exactly 1000. A count at the cap now fails the post script, and the tran and startup testbenches allow 100000.
 
 Trigonometry in degrees
    ``set units=degrees`` made ``cos`` and ``sin`` take degrees in two block benches and broke their DFTs. It was removed.
