@@ -47,6 +47,7 @@ xsqnext nextp nextn 0 squarer_input
 .save v(xdut.xbuf.cascodep) v(xdut.xbuf.cascoden) v(xdut.xbuf.collectorp) v(xdut.xbuf.collectorn)
 .save v(xdut.xbuf.emitterp) v(xdut.xbuf.emittern) v(xdut.xbuf.tailcollectorp) v(xdut.xbuf.tailcollectorn)
 .save v(xdut.xbuf.tailp) v(xdut.xbuf.tailn)
+.save v(nextp) v(nextn) v(xnext.cp) v(xnext.cn) v(xnext.e)
 
 .control
 * Settle 3 ns, keep the last 1 ns and a margin.
@@ -86,6 +87,12 @@ let vce_buffer_4 = v(xdut.xbuf.cascoden) - v(xdut.xbuf.collectorn)
 let vce_buffer_tail_1 = v(xdut.xbuf.tailcollectorp) - v(xdut.xbuf.tailp)
 let vce_buffer_tail_2 = v(xdut.xbuf.tailcollectorn) - v(xdut.xbuf.tailn)
 
-wrdata tran.dat v(outp) v(outn) v(vcc) i(vdut) v(xdut.bal_p) v(xdut.bal_n) vce_balun_1 vce_balun_2 vce_balun_3 vce_balun_4 vce_balun_tail_1 vce_balun_tail_2 vce_limiter_1 vce_limiter_2 vce_limiter_3 vce_limiter_4 vce_limiter_tail vce_quad_1 vce_quad_2 vce_quad_3 vce_quad_4 vce_lower_pair_1 vce_lower_pair_2 vce_buffer_1 vce_buffer_2 vce_buffer_3 vce_buffer_4 vce_buffer_tail_1 vce_buffer_tail_2
+* Next doubler's limiter: pair and cascodes, which the output drives
+let vce_next_limiter_1 = v(xnext.cp) - v(xnext.e)
+let vce_next_limiter_2 = v(xnext.cn) - v(xnext.e)
+let vce_next_limiter_3 = v(nextp) - v(xnext.cp)
+let vce_next_limiter_4 = v(nextn) - v(xnext.cn)
+
+wrdata tran.dat v(outp) v(outn) v(vcc) i(vdut) v(xdut.bal_p) v(xdut.bal_n) vce_balun_1 vce_balun_2 vce_balun_3 vce_balun_4 vce_balun_tail_1 vce_balun_tail_2 vce_limiter_1 vce_limiter_2 vce_limiter_3 vce_limiter_4 vce_limiter_tail vce_quad_1 vce_quad_2 vce_quad_3 vce_quad_4 vce_lower_pair_1 vce_lower_pair_2 vce_buffer_1 vce_buffer_2 vce_buffer_3 vce_buffer_4 vce_buffer_tail_1 vce_buffer_tail_2 vce_next_limiter_1 vce_next_limiter_2 vce_next_limiter_3 vce_next_limiter_4
 .endc
 .end

@@ -13,7 +13,8 @@ LOAD_OHM = 100.0
 WINDOW_S = 1e-9
 POINTS = 4000
 NEEDED = ("v(outp)", "v(outn)", "v(vcc)", "i(vdut)", "v(xdut.bal_p)", "v(xdut.bal_n)")
-VCE_GROUPS = ("balun", "balun_tail", "limiter", "limiter_tail", "quad", "lower_pair", "buffer", "buffer_tail")
+VCE_GROUPS = ("balun", "balun_tail", "limiter", "limiter_tail", "quad", "lower_pair", "buffer", "buffer_tail",
+              "next_limiter")
 VCE_NAME = re.compile(r"vce_([a-z]+(?:_[a-z]+)*?)(?:_\d+)?$")
 
 
