@@ -44,28 +44,35 @@ xrdampn loadn vcc gnd rppd w=2u l=4.35u
 * 13 ohm hides the tail's collector capacitance from the pair's emitter, a 0.14 V PTAT drop
 xrtailcollectorp emitterp tailcollectorp gnd rppd w=15u l=0.5u
 xrtailcollectorn emittern tailcollectorn gnd rppd w=15u l=0.5u
-* 10.5 mA a side at 27 C, Nx=6 for 1.75 mA an emitter
+* 10 mA a side at tt, Nx=6 for 1.7 mA an emitter
 xqtailp tailcollectorp tailbase tailp gnd npn13G2 Nx=6
 xqtailn tailcollectorn tailbase tailn gnd npn13G2 Nx=6
-* 9.3 ohm, a 0.1 V PTAT drop
-xrtailp tailp gnd gnd rppd w=30u l=0.8u
-xrtailn tailn gnd gnd rppd w=30u l=0.8u
+* 5.1 ohm of rsil and 4.7 ohm of rppd in series, 0.1 V. The rsil half rises with temperature, so
+* both fast corners get 11.7 mA and both slow corners 8.9 mA, where a PTAT tail would grow 41 %
+* from -20 to 85 C. 15 um of rsil for 12 mA.
+xrtailp tailp tailmidp gnd rsil w=15u l=9.65u
+xrtailn tailn tailmidn gnd rsil w=15u l=9.65u
+xrtailppdp tailmidp gnd gnd rppd w=43u l=0.5u
+xrtailppdn tailmidn gnd gnd rppd w=43u l=0.5u
 
 * Mirror the bias input
 * Nx=1 at 200 uA, about a ninth of the tails' density
 xqmaster mastercollector tailbase master gnd npn13G2 Nx=1
-* 1 kohm, 0.2 V at 200 uA, sets the 52:1 ratio against the tails' 0.1 V and their higher Vbe
-xrmaster master gnd gnd rppd w=2u l=7.54u
+* 477 ohm carries the 200 uA input and the Vbe current below, 0.2 V at tt
+xrmaster master gnd gnd rppd w=2u l=3.4u
+* 3.7 kohm across the master's Vbe, 220 uA at tt, which falls with temperature against the input's PTAT rise
+xrctat tailbase master gnd rppd w=1u l=14u
 * 2 kohm, a 0.4 V drop that keeps the master under 1.6 V at fast_cold
 xrmastercollector ibias mastercollector gnd rppd w=1u l=7.4u
-* Nx=1, it carries only the bleed and the base currents, 90 to 300 uA
+* Nx=1, it carries the bleed, the base currents and the master's Vbe current, 330 to 430 uA
 xqhelper helper ibias tailbase gnd npn13G2 Nx=1
 * 150 fF makes the input the loop's dominant pole, which cuts the step overshoot at fast_cold from 47 to 11 %
 xcinput ibias gnd cap_cmim w=10u l=10u
-* Feed the helper from vcc through a Vbe and 2 kohm, so its current, which moves
-* with the level diode's, stays out of the cascode base drop. 3 kohm left it 0.37 V at slow_hot.
+* Feed the helper from vcc through a Vbe and 1 kohm, so its current, which moves
+* with the level diode's, stays out of the cascode base drop. 2 kohm left it 0.26 V at slow_cold
+* once it carried the master's Vbe current.
 xqfeed vcc vcc feed gnd npn13G2 Nx=1
-xrfeed feed helper gnd rppd w=1u l=7.4u
+xrfeed feed helper gnd rppd w=1u l=3.6u
 * 4 kohm bleeds 250 uA, so the helper stays on while the level diode returns its current here
 xrbleed tailbase gnd gnd rppd w=1u l=15u
 * 600 fF holds the tail bases for common mode
