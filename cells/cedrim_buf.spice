@@ -11,17 +11,19 @@ xrbiasp pairbias basep gnd rppd w=1u l=3.96u
 xrbiasn pairbias basen gnd rppd w=1u l=3.96u
 
 * Steer the signal current
-* 10 ohm in each base keeps the common-mode input resistance positive.
+* 16 ohm in each base keeps the common-mode input resistance positive.
 * The pair is an emitter follower on its tail's capacitance for common mode, so
-* without it the input resistance turns negative from 60 to 200 GHz.
-xrstopp basep basestopp gnd rsil w=3u l=3u
-xrstopn basen basestopn gnd rsil w=3u l=3u
-* Nx=9 at 10.5 mA, 1.2 mA an emitter, near 310 GHz fT, half the knee
-xqpairp collectorp basestopp emitterp gnd npn13G2 Nx=9
-xqpairn collectorn basestopn emittern gnd npn13G2 Nx=9
-* 1.4 ohm joins the emitters for the differential signal, while the two tails stay apart for common mode.
+* without it the input resistance turns negative from 60 to 200 GHz. The Nx=6 pair needs more
+* than 10 ohm, which left common-mode mu at -2.7 at fast_cold.
+xrstopp basep basestopp gnd rsil w=3u l=5.57u
+xrstopn basen basestopn gnd rsil w=3u l=5.57u
+* Nx=6 at 10 mA, 1.7 mA an emitter. It has 2 dB less current gain than Nx=9 at 26 to 34 GHz,
+* which keeps the compression under 1 dB and lowers the output peak at 30 to 38 GHz.
+xqpairp collectorp basestopp emitterp gnd npn13G2 Nx=6
+xqpairn collectorn basestopn emittern gnd npn13G2 Nx=6
+* 0.8 ohm joins the emitters for the differential signal, while the two tails stay apart for common mode.
 * 20 um wide for the signal current, which reaches the tail current.
-xrdegen emitterp emittern gnd rsil w=20u l=2.6u
+xrdegen emitterp emittern gnd rsil w=20u l=1u
 
 * Cascode and load
 * Nx=6, 1.75 mA an emitter, near peak fT
@@ -41,9 +43,10 @@ xrdampp loadp vcc gnd rppd w=2u l=4.35u
 xrdampn loadn vcc gnd rppd w=2u l=4.35u
 
 * Sink the tail current
-* 13 ohm hides the tail's collector capacitance from the pair's emitter, a 0.14 V PTAT drop
-xrtailcollectorp emitterp tailcollectorp gnd rppd w=15u l=0.5u
-xrtailcollectorn emittern tailcollectorn gnd rppd w=15u l=0.5u
+* 16 ohm hides the tail's collector capacitance from the pair's emitter, 0.19 V at 11.6 mA.
+* With 13 ohm here and 15 ohm in the bases, common-mode mu fell to 1.13 at fast_cold.
+xrtailcollectorp emitterp tailcollectorp gnd rppd w=12.5u l=0.5u
+xrtailcollectorn emittern tailcollectorn gnd rppd w=12.5u l=0.5u
 * 10 mA a side at tt, Nx=6 for 1.7 mA an emitter
 xqtailp tailcollectorp tailbase tailp gnd npn13G2 Nx=6
 xqtailn tailcollectorn tailbase tailn gnd npn13G2 Nx=6
