@@ -38,9 +38,9 @@ xroutn cascoden outn gnd rsil w=9u l=5u
 * and cost 3 dB at 42 GHz.
 xrloadp outp loadp gnd rppd w=50u l=0.3u
 xrloadn outn loadn gnd rppd w=50u l=0.3u
-* 600 ohm across each coil lowers its Q above the band
-xrdampp loadp vcc gnd rppd w=2u l=4.35u
-xrdampn loadn vcc gnd rppd w=2u l=4.35u
+* 210 ohm across each coil flattens the output peak at 30 to 38 GHz
+xrdampp loadp vcc gnd rppd w=2u l=1.35u
+xrdampn loadn vcc gnd rppd w=2u l=1.35u
 
 * Sink the tail current
 * 16 ohm hides the tail's collector capacitance from the pair's emitter, 0.19 V at 11.6 mA.
@@ -85,8 +85,11 @@ xctail tailbase gnd cap_cmim w=20u l=20u
 * 8 kohm, about 190 uA, of which the pair bases take up to 135 uA at slow_hot.
 * Less resistance turns the helper off at fast_cold.
 xrpairbias vcc pairbias gnd rppd w=1u l=30.5u
-* Nx=1 at 55 to 215 uA
-xqlevel pairbias pairbias tailbase gnd npn13G2 Nx=1
+* 700 ohm lifts the pair bases by 50 to 130 mV, most at the fast corners, so the tails rather than
+* the pair take the high supply
+xrlevel pairbias levelanode gnd rppd w=1u l=2.42u
+* Nx=1 at 70 to 190 uA
+xqlevel levelanode levelanode tailbase gnd npn13G2 Nx=1
 * 600 fF holds the pair bases for common mode
 xcpairbias pairbias gnd cap_cmim w=20u l=20u
 
