@@ -94,8 +94,8 @@ xqlevel levelanode levelanode tailbase gnd npn13G2 Nx=1
 xcpairbias pairbias gnd cap_cmim w=20u l=20u
 
 * Hang the cascode base from vcc
-* 1.26 kohm, a 0.37 V drop at 290 uA, mostly the sink's PTAT current, centres the cascode and pair
-* between 0.76 and 1.48 V of Vce
+* 1.26 kohm, a 0.37 V drop at 290 uA, mostly the sink's PTAT current. The cascodes' widest swing,
+* 0.73 to 1.56 V at fast_hot 17 and 21 GHz, sits in the middle of the 0.7 to 1.6 V window.
 xrcascode vcc cascodebase gnd rppd w=2u l=9.5u
 * 1.36 pF, the AC ground of both cascode bases
 xccascode cascodebase gnd cap_cmim w=30u l=30u
