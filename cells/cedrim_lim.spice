@@ -11,12 +11,15 @@ xrbp pbias bp gnd rppd w=2u l=5.1u
 xrbn pbias bn gnd rppd w=2u l=5.1u
 
 * Pair bias replica
-* The replica is fed from vcc, not from the pin, so the pair's base current does not rob the master.
-* 150 uA at the pair's unit density puts the pair emitters at 0.82 V, 0.65 to 0.91 V over the corners
-xrsup vcc pbias gnd rppd w=1u l=43.3u
+* Two diodes over 587 ohm put the pair emitters near one Vbe, 0.76 to 0.92 V over the corners, and
+* hardly follow vcc. A replica on a resistor from vcc followed a third of vcc, so the copy of the limiter
+* that the doubler's output overdrives lost its pair's Vce at fast_hot 21 GHz.
+* The replica is fed from the cascode base through xrcp, not from the pin, so the pair's base current
+* does not rob the master.
 xqrep pbias pbias erep gnd npn13G2 Nx=1
-xrrep erep gnd gnd rppd w=1u l=23.4u
-* 152 fF, 0.56 ns with the replica's 3.7 kohm
+xqrep2 erep erep rep2 gnd npn13G2 Nx=1
+xrrep rep2 gnd gnd rppd w=1u l=2u
+* 152 fF
 xcpb pbias gnd cap_cmim w=10u l=10u
 
 * Pair
@@ -58,50 +61,68 @@ xqpd1 gnd gnd gnd gnd npn13G2 Nx=1
 xqpd2 gnd gnd gnd gnd npn13G2 Nx=1
 
 * Cascodes
-* 8 emitters a side, 1 mA each when the side takes the whole tail
-xqcp1 outp vcas cp gnd npn13G2 Nx=2
-xqcp2 outp vcas cp gnd npn13G2 Nx=2
-xqcp3 outp vcas cp gnd npn13G2 Nx=2
-xqcp4 outp vcas cp gnd npn13G2 Nx=2
-xqcn1 outn vcas cn gnd npn13G2 Nx=2
-xqcn2 outn vcas cn gnd npn13G2 Nx=2
-xqcn3 outn vcas cn gnd npn13G2 Nx=2
-xqcn4 outn vcas cn gnd npn13G2 Nx=2
+* 4 emitters a side, up to 2.2 mA each at fast_hot when the side takes the whole tail. Against 8 emitters
+* they put less capacitance on the outputs, which raised the 21 GHz swing by 5%, and their emitters
+* follow the switching, which narrowed their Vce swing by 3%.
+xqcp1 outp vcas cp gnd npn13G2 Nx=1
+xqcp2 outp vcas cp gnd npn13G2 Nx=1
+xqcp3 outp vcas cp gnd npn13G2 Nx=1
+xqcp4 outp vcas cp gnd npn13G2 Nx=1
+xqcn1 outn vcas cn gnd npn13G2 Nx=1
+xqcn2 outn vcas cn gnd npn13G2 Nx=1
+xqcn3 outn vcas cn gnd npn13G2 Nx=1
+xqcn4 outn vcas cn gnd npn13G2 Nx=1
 
 * Loads
-* Only 20 ohm, because the 700 pH coil and the squarer's input set the band impedance.
-* A larger rsil load grows the swing 1.9 times from -20 to 85 C and the cascode leaves its Vce range.
-xrlp outp loadp gnd rsil w=3u l=7.3u
-xrln outn loadn gnd rsil w=3u l=7.3u
+* Only about 20 ohm, because the 700 pH coil and the squarer's input set the band impedance.
+* 17.7 ohm of rppd equals the former 20 ohm of rsil at slow_cold. rsil grew 33% from -20 to 85 C and cut
+* the hot swing, which the tail had to make up with current.
+* 12 um wide for the 6 mA that a side carries at fast_hot
+xrlp outp loadp gnd rppd w=12u l=0.55u
+xrln outn loadn gnd rppd w=12u l=0.55u
 
 * Cascode bias
-* divider at 0.875 vcc, 310 uA, holds the cascode between 0.72 and 1.58 V of Vce over the corners, with the pair under 1.4 V
-xrct vcc vcas gnd rppd w=1u l=5.0u
-xrcb vcas gnd gnd rppd w=1u l=36.8u
-* 387 fF, 0.47 ns with the divider
+* The base hangs 0.39 to 0.49 V below vcc, so the cascode's Vce no longer follows vcc. The drop carries
+* the replica's feed, the sink's current, which rises with temperature as the cascode's Vbe falls, and
+* the cascodes' base current. It holds the cascode's Vce at 1.20 to 1.23 V at every corner, with the
+* window of its swing centred near 1.15 V.
+* 1.44 kohm
+xrct vcc vcas gnd rppd w=1u l=5.3u
+* 8.7 kohm, 120 to 190 uA into the replica, so the drop also grows with vcc
+xrcp vcas pbias gnd rppd w=1u l=33.3u
+* a diode and 5.1 kohm hold the sink's Vce at 0.8 to 1.3 V
+xqcd vcas vcas sinkd gnd npn13G2 Nx=1
+xrcd sinkd sinkc gnd rppd w=1u l=19.5u
+* one unit on the tail bus, 130 to 190 uA into 1.22 kohm
+xqcs sinkc bus sinke gnd npn13G2 Nx=1
+xrcs sinke gnd gnd rppd w=1u l=4.45u
+* 387 fF, 0.56 ns with the drop resistor
 xccas vcas gnd cap_cmim w=16u l=16u
 
 * Master and helper
 * The helper puts the pin two Vbe up, so 0.5 V in the master's collector holds its Vce under 1.6 V.
 xrmc ibias mc gnd rppd w=1u l=9.5u
-* one unit at 200 uA, 0.2 V of degeneration
+* one unit at 200 uA
 xqm mc bus em gnd npn13G2 Nx=1
-xrm em gnd gnd rppd w=2u l=7.4u
-* the helper feeds the tail bases from vcc, and a diode and 1.5 kohm hold its Vce at 1.0 to 1.5 V
+* 443 ohm carries the pin current and the master's Vbe over 3.9 kohm, about 210 uA at 27 C. The tail
+* follows the pin's PTAT current only in part, and rises 1.12 times from -20 to 85 C instead of 1.44
+* times. A flatter tail cuts the swing at slow_hot 21 GHz, which sets p2f and hd1 there.
+xrm em gnd gnd rppd w=2u l=3.15u
+xrvbe bus em gnd rppd w=1u l=14.8u
+* The helper feeds the tail bases from vcc. A diode and 2.4 kohm hold its Vce at 0.7 to 1.3 V, and the
+* master's Vbe over xrvbe keeps it conducting, so the bus needs no pull-down.
 xqhd vcc vcc hd gnd npn13G2 Nx=1
-xrhc hd hc gnd rppd w=1u l=5.6u
+xrhc hd hc gnd rppd w=1u l=9u
 xqh hc ibias bus gnd npn13G2 Nx=1
-* 110 uA of pull-down keeps the helper conducting
-xrpd bus gnd gnd rppd w=1u l=36u
 xcbus bus gnd cap_cmim w=18u l=18u
 
 * Tail
-* 8 emitters at 1 mA each, five times the master's density, to keep the tail capacitance small
+* 8 emitters at 0.9 mA each, five times the master's density, to keep the tail capacitance small
 xqt1 e bus et1 gnd npn13G2 Nx=2
 xqt2 e bus et2 gnd npn13G2 Nx=2
 xqt3 e bus et3 gnd npn13G2 Nx=2
 xqt4 e bus et4 gnd npn13G2 Nx=2
-* 64 ohm, 0.13 V of degeneration. The 4% more tail than 68 ohm gave makes up the swing that the drawn outputs lose.
+* 64 ohm, 0.12 V of degeneration
 xrt1 et1 gnd gnd rppd w=6u l=1.2u
 xrt2 et2 gnd gnd rppd w=6u l=1.2u
 xrt3 et3 gnd gnd rppd w=6u l=1.2u

@@ -40,7 +40,12 @@ BAND = [
     ("xcbus",),
     ("xcpb",),
     ("xrct", "vcas", "vcc"),
+    ("xqcd", {"b": "down", "e": "down", "c": "b"}),
+    ("xqcs", {"c": "up", "b": "down", "e": "up"}),
+    ("xrcs", "gnd", "sinke"),
     ("xqrep", {"b": "down", "e": "up", "c": "b"}),
+    ("xqrep2", {"c": "up", "e": "up", "b": "c"}),
+    ("xrrep", "gnd", "rep2"),
     ("xrm", "gnd", "em"),
     ("xqm", {"c": "up", "b": "down", "e": "up"}),
     ("xrmc", "ibias", "mc"),
@@ -49,12 +54,14 @@ BAND = [
     ("xqhd", {"c": "up", "e": "down", "b": "c"}),
 ]
 
+# The limiter's band moves this far right of the axis, so that no pin lands on the bus or cascode base line
+LIMITER_BAND_SHIFT = 2.0
+
 # Long bias resistors, lying in a stack at the band's right end, bottom first: left pin net, right pin net
 BAND_STACK = [
-    ("xrsup", "pbias", "vcc"),
-    ("xrcb", "vcas", "gnd"),
-    ("xrrep", "gnd", "erep"),
-    ("xrpd", "bus", "gnd"),
+    ("xrcp", "pbias", "vcas"),
+    ("xrcd", "sinkd", "sinkc"),
+    ("xrvbe", "bus", "em"),
 ]
 
 # Squarer rows, top half first; the bottom half is the top half mirrored about the tail. The quad's 1 to 4
@@ -724,9 +731,13 @@ def draw_limiter(db, schematic):
             continue
         loads[kind] = Resistor(sheet, {"p": "xrlp", "n": "xrln"}[kind], x, low=cascode_y + 5.8)
         loads[kind].stub(loads[kind].low, cascode_y + COLLECTOR_TRACK)
+
+    # Each output track reaches its load and the innermost cascode of its side
+    inner = min(abs(unit.x) for unit in cascodes)
     for kind, sign in (("p", -1), ("n", 1)):
         load = loads[kind]
-        sheet.hwire("Metal3", cascode_y + COLLECTOR_TRACK, sign * (outer + 0.3), load.x - sign * 0.3, 0.5)
+        reach = min(abs(load.x), inner) - 0.3
+        sheet.hwire("Metal3", cascode_y + COLLECTOR_TRACK, sign * (outer + 0.3), sign * reach, 0.5)
         sheet.label("out" + kind, load.x + sign * 0.8, load.low.center().y)
         sheet.label("load" + kind, load.x, load.high.center().y)
 
@@ -734,7 +745,7 @@ def draw_limiter(db, schematic):
     bias_ends = [side(sheet, sign, trunks, rows_y, rail) for sign in (-1, 1)]
 
     # Bias band above the loads, and the trunks that reach it
-    lower, upper, left = band(sheet, loads["p"].high.top + 1.5, (0.0, vcas_link))
+    lower, upper, left = band(sheet, loads["p"].high.top + 1.5, (0.0, vcas_link), shift=LIMITER_BAND_SHIFT)
     for sign, bias_end in zip((-1, 1), bias_ends):
         y = lower.attach("pbias", sign * trunks["pbias"])
         sheet.vwire("Metal4", sign * trunks["pbias"], bias_end, y, 0.6)
