@@ -55,6 +55,44 @@ def test_unbalanced_row_is_caught():
     assert centroid(slots, "a")[0] != centroid(slots, "b")[0]
 
 
+def limiter():
+    return draw.read_schematic(ROOT / "cells" / "cedrim_lim.spice", "cedrim_lim")
+
+
+def test_cascode_and_load_rows_mirror_into_the_other_side():
+    swap = {"p": "n", "n": "p", "d": "d"}
+    for pattern in (draw.CASCODE_ROW, draw.LOAD_ROW):
+        slots = pattern.split()
+        print(f"checking {pattern}")
+        assert [swap[slot] for slot in reversed(slots)] == slots
+
+
+def test_limiter_band_places_every_bias_device_once():
+    devices = limiter()
+    core = ("xqp", "xqn", "xqcp", "xqcn", "xqt", "xrt", "xrlp", "xrln", "xcin", "xrbp", "xrbn")
+    bias = {name for name in devices if not name.startswith(core)}
+    placed = [entry[0] for entry in draw.BAND + draw.BAND_STACK]
+    print(f"band holds {len(placed)} of {len(bias)} bias devices")
+    assert sorted(placed) == sorted(bias)
+
+
+def test_limiter_band_routes_follow_the_schematic():
+    devices = limiter()
+    for entry in draw.BAND + draw.BAND_STACK:
+        model, nets, sizes = devices[entry[0]]
+        if model == "npn13G2":
+            routes = entry[1]
+            # A collector leaves upwards and a base downwards, because each stub would cross the emitter pad
+            # on its way to the other channel
+            assert routes.get("c", "up") in ("up", "b")
+            assert routes.get("b", "down") in ("down", "c")
+            tied = [terminal for terminal, way in routes.items() if way in "cbe"]
+            for terminal in tied:
+                assert nets["cbe".index(terminal)] == nets["cbe".index(routes[terminal])]
+        elif len(entry) == 3:
+            assert set(entry[1:]) == set(nets[:2]), entry[0]
+
+
 # Squarer
 
 QUAD_SWAP = {"1": "4", "2": "3", "3": "2", "4": "1", "d": "d"}
