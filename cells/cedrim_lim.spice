@@ -11,14 +11,14 @@ xrbp pbias bp gnd rppd w=2u l=5.1u
 xrbn pbias bn gnd rppd w=2u l=5.1u
 
 * Pair bias replica
-* Two diodes over 587 ohm put the pair emitters near one Vbe, 0.76 to 0.92 V over the corners, and
+* Two diodes over 328 ohm put the pair emitters near one Vbe, 0.74 to 0.88 V over the corners, and
 * hardly follow vcc. A replica on a resistor from vcc followed a third of vcc, so the copy of the limiter
 * that the doubler's output overdrives lost its pair's Vce at fast_hot 21 GHz.
 * The replica is fed from the cascode base through xrcp, not from the pin, so the pair's base current
 * does not rob the master.
 xqrep pbias pbias erep gnd npn13G2 Nx=1
 xqrep2 erep erep rep2 gnd npn13G2 Nx=1
-xrrep rep2 gnd gnd rppd w=1u l=2u
+xrrep rep2 gnd gnd rppd w=1u l=1u
 * 152 fF
 xcpb pbias gnd cap_cmim w=10u l=10u
 
@@ -82,13 +82,13 @@ xrlp outp loadp gnd rppd w=12u l=0.55u
 xrln outn loadn gnd rppd w=12u l=0.55u
 
 * Cascode bias
-* The base hangs 0.39 to 0.49 V below vcc, so the cascode's Vce no longer follows vcc. The drop carries
+* The base hangs 0.40 to 0.50 V below vcc, so the cascode's Vce no longer follows vcc. The drop carries
 * the replica's feed, the sink's current, which rises with temperature as the cascode's Vbe falls, and
-* the cascodes' base current. It holds the cascode's Vce at 1.20 to 1.23 V at every corner, with the
-* window of its swing centred near 1.15 V.
-* 1.44 kohm
-xrct vcc vcas gnd rppd w=1u l=5.3u
-* 8.7 kohm, 120 to 190 uA into the replica, so the drop also grows with vcc
+* the cascodes' base current. It holds the cascode's DC Vce at 1.22 to 1.24 V at every corner, which
+* centres the window of its swing near 1.15 V.
+* 1.48 kohm
+xrct vcc vcas gnd rppd w=1u l=5.45u
+* 8.7 kohm, 110 to 180 uA into the replica, so the drop also grows a little with vcc
 xrcp vcas pbias gnd rppd w=1u l=33.3u
 * a diode and 5.1 kohm hold the sink's Vce at 0.8 to 1.3 V
 xqcd vcas vcas sinkd gnd npn13G2 Nx=1
@@ -104,15 +104,15 @@ xccas vcas gnd cap_cmim w=16u l=16u
 xrmc ibias mc gnd rppd w=1u l=9.5u
 * one unit at 200 uA
 xqm mc bus em gnd npn13G2 Nx=1
-* 443 ohm carries the pin current and the master's Vbe over 3.9 kohm, about 210 uA at 27 C. The tail
-* follows the pin's PTAT current only in part, and rises 1.12 times from -20 to 85 C instead of 1.44
-* times. A flatter tail cuts the swing at slow_hot 21 GHz, which sets p2f and hd1 there.
-xrm em gnd gnd rppd w=2u l=3.15u
-xrvbe bus em gnd rppd w=1u l=14.8u
-* The helper feeds the tail bases from vcc. A diode and 2.4 kohm hold its Vce at 0.7 to 1.3 V, and the
+* 411 ohm carries the pin current and the master's Vbe over 3.4 kohm, about 240 uA at 27 C. The tail
+* follows the pin's PTAT current only in part, and rises 1.10 times from -20 to 85 C instead of 1.44
+* times. A flatter tail would cut the swing at slow_hot 21 GHz further, which sets p2f and hd1 there.
+xrm em gnd gnd rppd w=2u l=2.9u
+xrvbe bus em gnd rppd w=1u l=13u
+* The helper feeds the tail bases from vcc. A diode and 2 kohm hold its Vce at 0.7 to 1.3 V, and the
 * master's Vbe over xrvbe keeps it conducting, so the bus needs no pull-down.
 xqhd vcc vcc hd gnd npn13G2 Nx=1
-xrhc hd hc gnd rppd w=1u l=9u
+xrhc hd hc gnd rppd w=1u l=7.5u
 xqh hc ibias bus gnd npn13G2 Nx=1
 xcbus bus gnd cap_cmim w=18u l=18u
 
