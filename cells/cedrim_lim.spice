@@ -115,6 +115,9 @@ xqhd vcc vcc hd gnd npn13G2 Nx=1
 xrhc hd hc gnd rppd w=1u l=7.5u
 xqh hc ibias bus gnd npn13G2 Nx=1
 xcbus bus gnd cap_cmim w=18u l=18u
+* 152 fF makes the pin the loop's dominant pole, which cuts the tail's overshoot on a pin step at fast_hot
+* from 41 to 11 %
+xcpin ibias gnd cap_cmim w=10u l=10u
 
 * Tail
 * 8 emitters at 0.9 mA each, five times the master's density, to keep the tail capacitance small

@@ -109,23 +109,25 @@ xqln5 qen rfn eln5 gnd npn13G2 Nx=1
 xqln6 qen rfn eln6 gnd npn13G2 Nx=1
 xqln7 qen rfn eln7 gnd npn13G2 Nx=1
 xqln8 qen rfn eln8 gnd npn13G2 Nx=1
-* 400 ohm each, 0.23 V. The lower pair steers 95 % of its tail at 0.57 V, so a 380 mV RF port stays inside two thirds of that.
-xrlp1 elp1 tail gnd rppd w=2u l=2.8u
-xrlp2 elp2 tail gnd rppd w=2u l=2.8u
-xrlp3 elp3 tail gnd rppd w=2u l=2.8u
-xrlp4 elp4 tail gnd rppd w=2u l=2.8u
-xrlp5 elp5 tail gnd rppd w=2u l=2.8u
-xrlp6 elp6 tail gnd rppd w=2u l=2.8u
-xrlp7 elp7 tail gnd rppd w=2u l=2.8u
-xrlp8 elp8 tail gnd rppd w=2u l=2.8u
-xrln1 eln1 tail gnd rppd w=2u l=2.8u
-xrln2 eln2 tail gnd rppd w=2u l=2.8u
-xrln3 eln3 tail gnd rppd w=2u l=2.8u
-xrln4 eln4 tail gnd rppd w=2u l=2.8u
-xrln5 eln5 tail gnd rppd w=2u l=2.8u
-xrln6 eln6 tail gnd rppd w=2u l=2.8u
-xrln7 eln7 tail gnd rppd w=2u l=2.8u
-xrln8 eln8 tail gnd rppd w=2u l=2.8u
+* 242 ohm each, 0.14 V. The lower pair steers 95 % of its tail at about 0.37 V, so it stays linear at the slow
+* corners' 200 to 300 mV and compresses the fast corners' 400 to 500 mV. Against 400 ohm that lifts p2f at
+* slow_hot 21 GHz by 3 dB and at fast_cold 17 GHz by 0.6 dB.
+xrlp1 elp1 tail gnd rppd w=2u l=1.6u
+xrlp2 elp2 tail gnd rppd w=2u l=1.6u
+xrlp3 elp3 tail gnd rppd w=2u l=1.6u
+xrlp4 elp4 tail gnd rppd w=2u l=1.6u
+xrlp5 elp5 tail gnd rppd w=2u l=1.6u
+xrlp6 elp6 tail gnd rppd w=2u l=1.6u
+xrlp7 elp7 tail gnd rppd w=2u l=1.6u
+xrlp8 elp8 tail gnd rppd w=2u l=1.6u
+xrln1 eln1 tail gnd rppd w=2u l=1.6u
+xrln2 eln2 tail gnd rppd w=2u l=1.6u
+xrln3 eln3 tail gnd rppd w=2u l=1.6u
+xrln4 eln4 tail gnd rppd w=2u l=1.6u
+xrln5 eln5 tail gnd rppd w=2u l=1.6u
+xrln6 eln6 tail gnd rppd w=2u l=1.6u
+xrln7 eln7 tail gnd rppd w=2u l=1.6u
+xrln8 eln8 tail gnd rppd w=2u l=1.6u
 * row ends
 xqld1 gnd gnd gnd gnd npn13G2 Nx=1
 xqld2 gnd gnd gnd gnd npn13G2 Nx=1

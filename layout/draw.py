@@ -39,6 +39,7 @@ BAND = [
     ("xccas",),
     ("xcbus",),
     ("xcpb",),
+    ("xcpin",),
     ("xrct", "vcas", "vcc"),
     ("xqcd", {"b": "down", "e": "down", "c": "b"}),
     ("xqcs", {"c": "up", "b": "down", "e": "up"}),
@@ -55,7 +56,7 @@ BAND = [
 ]
 
 # The limiter's band moves this far right of the axis, so that no pin lands on the bus or cascode base line
-LIMITER_BAND_SHIFT = 1.75
+LIMITER_BAND_SHIFT = -4.75
 
 # Long bias resistors, lying in a stack at the band's right end, bottom first: left pin net, right pin net
 BAND_STACK = [
