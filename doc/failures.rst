@@ -114,6 +114,15 @@ Limiter cascode at a hot fast corner (open)
 LO port at slow_cold 13 GHz (open)
    The limiter gives the least swing at slow_cold, because its tail follows the reference, which is PTAT and inversely proportional to rppd. With the port corners at 19 GHz the LO port got 246 mV at 13 GHz on the schematic; with the drawn cells and the limiter's tail 4% up it gets 255.8 mV, which keeps the 250 mV aim but not the 300 mV of Cedrim architecture, Budgets.
 
+Squarer helper at the hot, high-supply corner
+   The squarer's bias helper hung from vcc through a diode and 1.5 kohm and sat at 1.654 V at fast_hot from the operating point on, with 1000 SOA warnings in every tran run there. A 19 kohm bleeder from its collector to ground draws a current that grows with the supply and the temperature, and 2.3 kohm in place of 1.5 kohm turns it into a drop, so the helper runs at 0.84 to 1.28 V at the five corners (survey, 13 and 21 GHz). A second diode was worked by hand first and dropped, because its Vbe grows when cold and the helper would have saturated at slow_cold.
+
+Lower pair and quad at fast_hot
+   With the quad base at 0.88 of vcc, the lower pair reached 1.514 V and the quad fell to 0.750 V at fast_hot 13 GHz. The quad base now comes from a divider over three diodes, about 0.56 of vcc plus 1.3 Vbe, which lowers the quad's emitters by 0.09 V at fast_hot and raises them by 0.12 V at slow_cold: 1.424 and 0.843 V there. Two diodes moved the emitters by only 0.066 V at fast_hot and 0.02 V at slow_cold (operating point). A base resistor on the lower pair's replica, tried for the squarer tail at slow_hot, moved it from 0.518 to 0.532 V and was dropped. The drawing refused the diode stack between the divider and the replica at every band shift from 3 to 16 um, so the stack stands at the band's right end.
+
+Slow end of the output after the limiter and buffer changed
+   With the flattened limiter and the new buffer together, p2f fell to -8.96 dBm at slow_hot 21 GHz, under the -8 dBm of p2f, because both blocks now take less current when hot. Attempts, each on the whole circuit at slow_hot 21 GHz: a 75 pH buffer coil gave -8.80 dBm, an Nx=7 buffer pair -8.95 dBm, 330 ohm of buffer coil damping -8.50 dBm. Less lower-pair degeneration lifts the slow corners most, because the fast corners' larger RF port already compresses the lower pair: 343, 286, 262 and 242 ohm gave -7.90, -7.08, -6.54 and -5.98 dBm there, with fast_cold 17 GHz at 5.04, 5.45, 5.53 and 5.60 dBm. The lower pair's resistors are 242 ohm.
+
 Third harmonic at 13 GHz
    hd3 at 13 GHz fell from 22.3 to 17.9 dBc at tt and from 19.8 to 15.9 dBc at fast_cold. Its source is still the balun's 2f at the limiter input. Three changes can raise its weight, and their shares were not measured apart: the higher port corners weaken the LO port at 13 GHz, the new output network gives 39 GHz 2.7 dB more gain than 26 GHz at fast_cold (AC), and the buffer compresses 26 GHz by up to 1.6 dB at the typical and fast corners. In the limiter-squarer bench, which drives the limiter with a clean sine, 3f stays more than 95 dB below 2f.
 
@@ -150,11 +159,17 @@ Helper near saturation at slow_hot
 Resistor current density
    The 5 ohm collector resistors carried 10.5 mA in 6 um of rsil and the card warned of its current density limit. They are 9 um wide, and the emitter link 20 um.
 
-Compression at the fast corners (open)
-   The scaled buffer compresses 0.9 to 1.9 dB at 26 and 34 GHz for a squarer output of 155 to 216 mV (buffer bench, typ_hbt_wcs and slow_hbt_bcs_cold), and the chain gives it that much at tt and fast_cold. Degeneration would cost the slow corners the gain that keeps them above -6.5 dBm.
+Compression at the fast corners
+   The scaled buffer compressed 0.9 to 1.9 dB at 26 and 34 GHz for a squarer output of 155 to 216 mV (buffer bench, typ_hbt_wcs and slow_hbt_bcs_cold). Its pair is Nx=6 now (2 dB less current gain at 26 to 34 GHz than Nx=9), with 0.8 ohm between the emitters and 210 ohm of damping across each coil half against the output's peak at 30 to 38 GHz, so the buffer bench gives at most 0.75 dB at the locked corners (fast_hot 26 GHz).
 
-Buffer cascodes under mismatch (open)
-   Read from the run logs of the hd1_mismatch samples of the CI run of commit edc64f4: the npn13G2 card prints SOA warnings for the buffer's cascodes in five of the 48 samples at tt, most in sample 7 at 17 GHz (581 warnings, 1.623 V of most Vce in the window). Without mismatch the cascodes peak at 1.595 V (slow_hot, 17 GHz). The SOA row runs without mismatch, so nothing failed. The cause has not been analysed yet; signoff/pending lists it.
+Buffer cascodes under mismatch
+   Read from the run logs of the hd1_mismatch samples of the CI run of commit edc64f4: the npn13G2 card printed SOA warnings for the buffer's cascodes in five of the 48 samples at tt, most in sample 7 at 17 GHz (581 warnings, 1.623 V). The cascode's collector follows the output through 5 ohm, and the output reached +8.02 dBm at fast_hot 17 GHz, where the cascodes peaked at 1.781 V.
+
+Buffer output level and cascodes at fast_hot
+   The buffer's tail was a PTAT mirror, 14.3 mA a side at fast_hot. Its degeneration is now 5.1 ohm of rsil over 4.7 ohm of rppd, whose rsil half grows with temperature, and 3.7 kohm across the master's Vbe adds a falling term, so both fast corners get 11.7 mA and both slow corners 8.9 mA. A 700 ohm resistor under the level diode lifts the pair bases at the fast corners, so that the tails rather than the pair take the high supply. The cascodes now stay within 0.73 to 1.56 V over the corners and tones, without mismatch. The output level follows the tail current only weakly: 17% more tail moved the transimpedance by 0.3 to 0.4 dB, because the pair's ohmic emitter resistance (3.2 ohm at Nx=9 against 2.5 ohm intrinsic) and the buffer's own HBT corner (about 2 dB at 42 GHz) set its gain. Attempts that were dropped, each in a whole tran run or an AC deck: the Vbe term with the Nx=9 pair (a tail ratio of 1.0 to 1.06 from cold to hot, 0.3 dB of transimpedance), an Nx=6 pair with a 2 kohm helper feed (the helper at 0.26 V at slow_cold and 571 warnings at fast_cold 19 GHz), a capacitive split of the output onto each cascode base (3.4 dB less at 42 GHz), 54 fF more at each base (2.8 dB less at 42 GHz at slow_cold), Nx=4, 5, 7 and 8 pairs (42 GHz down 1.9 and 1.0 dB, or the fast end up 0.6 and 1.0 dB), an emitter snubber (common-mode gain 15 dB higher), and 40 to 60 pH coils (2.4 to 5 dB less at 26 GHz at slow_cold).
+
+Common-mode stability with the smaller pair
+   The Nx=6 pair took the common-mode mu to -2.7 at fast_cold 126 GHz with 10 ohm in each base. 16 ohm of rsil in each base and 16 ohm of rppd in each tail collector give a common-mode mu of at least 1.195 (fast_hot) and a differential one of at least 1.119 (fast_cold).
 
 Whole circuit
 -------------
