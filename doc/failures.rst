@@ -121,7 +121,7 @@ Lower pair and quad at fast_hot
    With the quad base at 0.88 of vcc, the lower pair reached 1.514 V and the quad fell to 0.750 V at fast_hot 13 GHz. The quad base now comes from a divider over three diodes, about 0.56 of vcc plus 1.3 Vbe, which lowers the quad's emitters by 0.09 V at fast_hot and raises them by 0.12 V at slow_cold: 1.424 and 0.843 V there. Two diodes moved the emitters by only 0.066 V at fast_hot and 0.02 V at slow_cold (operating point). A base resistor on the lower pair's replica, tried for the squarer tail at slow_hot, moved it from 0.518 to 0.532 V and was dropped. The drawing refused the diode stack between the divider and the replica at every band shift from 3 to 16 um, so the stack stands at the band's right end.
 
 Slow end of the output after the limiter and buffer changed
-   With the flattened limiter and the new buffer together, p2f fell to -8.96 dBm at slow_hot 21 GHz, under the -8 dBm of p2f, because both blocks now take less current when hot. Attempts, each on the whole circuit at slow_hot 21 GHz: a 75 pH buffer coil gave -8.80 dBm, an Nx=7 buffer pair -8.95 dBm, 330 ohm of buffer coil damping -8.50 dBm. Less lower-pair degeneration lifts the slow corners most, because the fast corners' larger RF port already compresses the lower pair: 343, 286, 262 and 242 ohm gave -7.90, -7.08, -6.54 and -5.98 dBm there, with fast_cold 17 GHz at 5.04, 5.45, 5.53 and 5.60 dBm. The lower pair's resistors are 242 ohm.
+   With the flattened limiter and the new buffer together, p2f fell to -8.96 dBm at slow_hot 21 GHz, under the -8 dBm of p2f, because both blocks now take less current when hot. Attempts, each on the whole circuit at slow_hot 21 GHz: a 75 pH buffer coil gave -8.80 dBm, an Nx=7 buffer pair -8.95 dBm, 330 ohm of buffer coil damping -8.50 dBm. Less lower-pair degeneration lifts the slow corners most, because the fast corners' larger RF port already compresses the lower pair: 345, 294, 268 and 242 ohm gave -7.90, -7.08, -6.54 and -5.98 dBm there, with fast_cold 17 GHz at 5.04, 5.45, 5.53 and 5.60 dBm. The lower pair's resistors are 242 ohm.
 
 Third harmonic at 13 GHz
    hd3 at 13 GHz fell from 22.3 to 17.9 dBc at tt and from 19.8 to 15.9 dBc at fast_cold. Its source is still the balun's 2f at the limiter input. Three changes can raise its weight, and their shares were not measured apart: the higher port corners weaken the LO port at 13 GHz, the new output network gives 39 GHz 2.7 dB more gain than 26 GHz at fast_cold (AC), and the buffer compresses 26 GHz by up to 1.6 dB at the typical and fast corners. In the limiter-squarer bench, which drives the limiter with a clean sine, 3f stays more than 95 dB below 2f.
