@@ -12,6 +12,7 @@ MISMATCH_FIN ?= 21e9
 MISMATCH_SAMPLES ?= 64
 RUN ?= build/signoff/cedrim
 RUN_NAME ?= the whole signoff run in $(RUN)
+SWEEP ?= build/sweep/summary.json
 
 .PHONY: all deps layout pictures sim survey between test check signoff crossed mismatch check-model sweep datasheet clean
 
@@ -82,9 +83,9 @@ sweep: layout mismatch
 	signoff sim signoff/cedrim.toml tran --corner tt --at fin=13e9,17e9,21e9 --at pin=-13,-10,-7 --samples 0 --out build/sweep/tran -j $(JOBS)
 	$(VENV)/bin/python -m model.compare build/sweep build/mismatch
 
-# Datasheet table and plots, from a whole run of signoff/cedrim.toml and from make sweep
+# Datasheet table and plots, from a whole run of signoff/cedrim.toml and from make sweep (SWEEP= leaves out the model plots)
 datasheet: deps
-	$(VENV)/bin/python scripts/datasheet.py $(RUN) build/sweep/summary.json --name "$(RUN_NAME)"
+	$(VENV)/bin/python scripts/datasheet.py $(RUN) $(if $(SWEEP),--sweep $(SWEEP)) --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -150,18 +150,21 @@ def performance(table, run_name, out):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="folder of the whole signoff run of signoff/cedrim.toml")
-    parser.add_argument("summary", help="summary.json of make sweep")
+    parser.add_argument("--sweep", help="summary.json of make sweep; without it the model plots are not drawn")
     parser.add_argument("--name", required=True, help="words that name the run, for the table's first line")
     parser.add_argument("--out", default=str(ROOT / "doc"))
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
     try:
         table = run_values(Path(arguments.run) / "spec" / "values.csv")
-        summary_path = Path(arguments.summary)
-        if not summary_path.is_file():
-            raise DataError(f"{summary_path} is missing")
         plot_over_tone(table, out)
-        plot_model(json.loads(summary_path.read_text()), out)
+        if arguments.sweep:
+            summary_path = Path(arguments.sweep)
+            if not summary_path.is_file():
+                raise DataError(f"{summary_path} is missing")
+            plot_model(json.loads(summary_path.read_text()), out)
+        else:
+            print("datasheet: no make sweep summary given, so model_power.png and mismatch.png are not drawn")
         performance(table, arguments.name, out)
     except (DataError, RunError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -139,7 +139,8 @@ def place(where):
     words = where.split()
     if not words:
         raise RunError(f"an empty place {where!r}")
-    found = {"corner": words[0]}
+    # A statistic row's place reads "tt, sigma/mean of 16 samples"
+    found = {"corner": words[0].rstrip(",")}
     for word in words[1:]:
         if "=" in word:
             name, value = word.split("=", 1)

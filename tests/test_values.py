@@ -26,6 +26,12 @@ def test_rows_and_places(tmp_path):
     assert len(run_values(path)) == 2
 
 
+def test_statistic_place(tmp_path):
+    print("a statistic row's corner is read without the comma after it")
+    path = write(tmp_path, 'spread,"tt, sigma/mean of 16 samples",0.035,,schematic\n')
+    assert run_values(path) == [("spread", {"corner": "tt"}, 0.035)]
+
+
 def test_missing_and_garbled_values_fail(tmp_path):
     print("a missing file, a missing row or a garbled value fails")
     with pytest.raises(RunError):
