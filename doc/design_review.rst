@@ -126,4 +126,4 @@ The plan of Cedrim was reviewed before design by reviewers who had no part in it
      - The datasheet, README, Crossed corners and signoff/pending gave figures of an earlier circuit after every block but the coils had changed.
      - major
      - Every figure comes from the whole CI run of c39e035 or is withdrawn.
-     - make datasheet from that run.
+     - No test. make datasheet regenerates the table and plots from the run that it names.

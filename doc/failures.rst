@@ -222,6 +222,9 @@ Buffer stand-in in the limiter-squarer bench
 Block benches behind the circuit
    Run for the crossed corners, the balun bench stopped on the squarer's old port list, and the buffer bench still had the buffer's old 50 pH coil and an unloaded copy of the next limiter, whose cascodes printed Vce_max warnings at every step. The stability bench and the squarer's own bench also still had old buffer coils (50 and 162 pH). The balun bench loads the limiter with the stand-in of the squarer's input, the buffer and stability benches have the 80 pH coil of the circuit, the buffer bench the same stand-in behind its next limiter, and the squarer's bench the 80 pH coil. With it the buffer's least mu is 1.069 at fast_cold, against 1.077 with 50 pH. The runs made with the old benches were not used.
 
+Reference spread missing from the performance table
+   signoff writes a statistic row's place as "tt, sigma/mean of 16 samples", and the datasheet script took "tt," for the corner, so reference_current_spread had no cell at any corner. The corner is now read without the comma, and a test holds it.
+
 Error model
 -----------
 

@@ -78,7 +78,7 @@ Figures are from the whole `signoff run signoff/cedrim.toml` in `bash .ci/run` o
 | 2f output power, stretch | at least -3 dBm | -0.04 dBm | -5.98 dBm (slow_hot, 21 GHz) | missed | extracted lim and sq |
 | fundamental below 2f met by 99% of the model's mismatch population, stretch | at least 40 dBc | 33.5 dBc (21 GHz) | | missed | model |
 
-The project's own rows hold the findings of the design review, and all are met: no safe-operating-area warning in any tran run or start-up run, the least and most Vce of every RF group and tail (limiter 0.731 to 1.576 V, quad 0.733 to 1.371 V, lower pair 0.868 to 1.395 V, balun 0.859 to 1.545 V, buffer at least 0.743 V, tails at least 0.571 V), output common mode at 2f at least 25 dB below each side's signal (44.2 dB worst, slow_cold 21 GHz), the balun's imbalance at f (2.88 dB and 16.5 deg worst, against 3 dB and 25 deg) and the spread of the reference's outputs under mismatch (sigma/mean 0.035, against 0.05). The tran runs also print the Vce of the buffer's cascodes and of the next doubler's limiter, which no row holds: the buffer's most is 1.569 V (fast_cold, 21 GHz), and the next limiter's least is 0.660 V (slow_cold, 17 GHz), under 0.7 V at slow_cold 15, 17 and 19 GHz. signoff/pending lists every open item with its figure.
+The project's own rows hold the findings of the design review, and all are met: no safe-operating-area warning in any tran run or start-up run, the least and most Vce of every RF group and tail (limiter 0.731 to 1.576 V, quad 0.733 to 1.371 V, lower pair 0.868 to 1.395 V, balun 0.859 to 1.545 V, buffer at least 0.743 V, tails at least 0.571 V), output common mode at 2f at least 25 dB below each side's signal (44.2 dB worst, slow_cold 21 GHz), the balun's imbalance at f (2.88 dB and 16.5 deg worst, against 3 dB and 25 deg) and the spread of the reference's outputs under mismatch (sigma/mean 0.035, against 0.05). The Vce of the buffer's cascodes and of the next doubler's limiter, which the tran runs print but no row holds, are in signoff/pending with every other open item.
 
 The drawn cells' own configurations both end in `SIGNOFF PASS` in the same CI run: cedrim_lim swings 610.2 mV (slow_cold) to 973.4 mV (fast_hot) into a stand-in of the squarer's input at 17 GHz, against at least 609 mV, and cedrim_sq gives 231.8 mV (slow_cold) to 333.8 mV (fast_hot) of 2f at 17 GHz, against at least 110 mV. The planted layout fault (one quad emitter route dropped) fails LVS. The planted crossed-quad fault of the whole circuit fails p2f_typical (-50.3 dBm at 21 GHz), with the layout rebuilt from the patched schematic.
 
